@@ -1,0 +1,42 @@
+* FAGLO bench fixture
+
+* Supplies and midscale through their source impedance
+VVDD vdd_source 0 {vdd}
+RVDD vdd_source vdd 1
+VVDDL vddl_source 0 {vddl}
+RVDDL vddl_source vddl 1
+VVMID vmid_source 0 1.5
+RVMID vmid_source vmid 100
+
+* Bias current with a finite output impedance
+IBIAS vdd ibias 10u
+RBIAS vdd ibias 100meg
+
+* Photodiode junctions and column lines
+CPDS pd_sig 0 60f
+CPDR pd_ref 0 60f
+XCOLS col_sig 0 cparasitic c=350f
+XCOLR col_ref 0 cparasitic c=350f
+
+* Slicer input
+CSLICE out 0 0.5p
+
+* Row select held on through its driver
+RSEL sel_n 0 1k
+
+* Kit buffers between logic and the analog top
+XBT5 trim5 trim5_in vddl 0 sg13g2_buf_2
+XBT4 trim4 trim4_in vddl 0 sg13g2_buf_2
+XBT3 trim3 trim3_in vddl 0 sg13g2_buf_2
+XBT2 trim2 trim2_in vddl 0 sg13g2_buf_2
+XBT1 trim1 trim1_in vddl 0 sg13g2_buf_2
+XBT0 trim0 trim0_in vddl 0 sg13g2_buf_2
+XBCD cal_done cal_done_in vddl 0 sg13g2_buf_2
+XBCC cmp_clk cmp_clk_in vddl 0 sg13g2_buf_2
+
+* Channel
+XDUT pd_sig pd_ref sel_n col_sig col_ref ibias vmid out
++ trim5 trim4 trim3 trim2 trim1 trim0 cal_done cmp_clk cmp vdd vddl 0 faglo_analog
+
+* Comparator output into a kit gate input
+XCMPLOAD cmp_load cmp vddl 0 sg13g2_buf_1

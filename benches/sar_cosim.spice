@@ -1,0 +1,16 @@
+* FAGLO SAR in d_cosim
+
+* Clock and reset through their source impedance, 2 ns edges
+VCLK clk_source 0 pulse(0 {vddl} 0.5u 2n 2n 498n 1u)
+RCLK clk_source clk 100
+VRST rst_source 0 pwl(0 0 {t_release} 0 {t_release+2n} {vddl})
+RRST rst_source rst_n 100
+
+* Verilated SAR between bridges
+.model sar_in adc_bridge(in_low={0.4*vddl} in_high={0.6*vddl})
+.model sar_out dac_bridge(out_low=0 out_high={vddl} t_rise=1n t_fall=1n)
+.model sar_logic d_cosim simulation="$ROOT/build/sar/faglo_sar_cosim.so"
+ASARIN [cmp rst_n clk] [d_cmp d_rst_n d_clk] sar_in
+ASAR [d_cmp d_rst_n d_clk] [d_cmp_clk d_cal_done d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] sar_logic
+ASAROUT [d_cmp_clk d_cal_done d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0]
++ [cmp_clk_in cal_done_in trim5_in trim4_in trim3_in trim2_in trim1_in trim0_in] sar_out

@@ -1,0 +1,14 @@
+* FAGLO column follower
+
+.subckt faglo_column col in vbp vbn vdd vss
+
+* Column line source
+* Matches the bias PMOS diode, so 4 uA flows into the column line and the pixel follower.
+XM1 col vbp vdd vdd sg13_hv_pmos w=8u l=2u
+
+* NMOS follower back to near midscale
+* The resistor legs return up to 5.5 uA into the follower, so the sink is 16 uA.
+XM2 vdd col in vss sg13_hv_nmos w=20u l=1u
+XM3 in vbn vss vss sg13_hv_nmos w=16u l=2u
+
+.ends faglo_column

@@ -1,0 +1,36 @@
+* FAGLO gain-of-4 difference amplifier
+.include faglo_ota.spice
+
+.subckt faglo_gain in_sig in_ref vmid n p out fb ib vdd vss
+
+* Signal leg, R1 then R2
+* Each unit is 40 kohm with about 71 fF to substrate. Units stay separate
+* instances so that each draws its own mismatch.
+xr1n in_sig n vss rppd w=2u l=309.3u
+xr2n1 n n1 vss rppd w=2u l=309.3u
+xr2n2 n1 n2 vss rppd w=2u l=309.3u
+xr2n3 n2 n3 vss rppd w=2u l=309.3u
+xr2n4 n3 fb vss rppd w=2u l=309.3u
+
+* Reference leg, R1 then R2
+xr1p in_ref p vss rppd w=2u l=309.3u
+xr2p1 p p1 vss rppd w=2u l=309.3u
+xr2p2 p1 p2 vss rppd w=2u l=309.3u
+xr2p3 p2 p3 vss rppd w=2u l=309.3u
+xr2p4 p3 vmid vss rppd w=2u l=309.3u
+
+* Lead capacitors across R2
+* About 110 fF, not the 18 fF of R1 C/R2 for one lumped unit, because R2
+* is a distributed line and n also carries the OTA's gate capacitance. The
+* value is set at tt, where n/fb then stays within 1 degree of phase to 5 MHz.
+xleadn n fb cap_cmim w=8.5u l=8.5u
+xleadp p vmid cap_cmim w=8.5u l=8.5u
+
+xota n p out ib vdd vss faglo_ota
+
+* Estimated wire loads
+xwiren n vss cparasitic c=10f
+xwirep p vss cparasitic c=10f
+xwirefb fb vss cparasitic c=5f
+
+.ends faglo_gain
