@@ -7,18 +7,18 @@
 
 * Photocurrents
 * Both pixels sit at 570 pA while the SAR trims, then the signal pixel steps
-* to 400 pA and to 800 pA, with 100 us to settle at each level.
-ISIG pd_sig 0 pwl(0 570p 20u 570p 20.1u 400p 120u 400p 120.1u 800p)
+* to 400 pA for 80 us and to 800 pA for 60 us, over ten time constants at each level.
+ISIG pd_sig 0 pwl(0 570p 20u 570p 20.1u 400p 100u 400p 100.1u 800p)
 IREF pd_ref 0 570p
 
 .control
 save v(clk) v(out) v(vmid) v(cal_done) v(rst_n) v(cmp_clk) v(cmp) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 5n 220u
+tran 10n 160u 0 50n
 meas tran t_release when v(rst_n)=0.6 rise=1
 meas tran t_done when v(cal_done)=0.6 rise=1
-meas tran out_400 avg v(out) from=115u to=120u
-meas tran out_800 avg v(out) from=215u to=220u
-meas tran vmid_level avg v(vmid) from=215u to=220u
+meas tran out_400 avg v(out) from=95u to=100u
+meas tran out_800 avg v(out) from=155u to=160u
+meas tran vmid_level avg v(vmid) from=155u to=160u
 meas tran clock_period trig v(clk) val=0.6 rise=2 targ v(clk) val=0.6 rise=3
 meas tran strobe_6 when v(cmp_clk)=0.6 rise=6
 meas tran strobe_7 when v(cmp_clk)=0.6 rise=7

@@ -1,0 +1,25 @@
+# FAGLO
+
+CONFIG := signoff/faglo.toml
+
+.PHONY: all channel signoff test clean
+
+all: sar-cosim sar-synth
+
+include mk/sar.mk
+include mk/blocks.mk
+
+# Run the main job: the channel at typical
+channel: all
+	signoff sim $(CONFIG) channel --corner tt
+
+# Run every sign-off check
+signoff: all
+	signoff run $(CONFIG)
+
+# Run the project's own tests
+test: all
+	tests/run.sh
+
+clean:
+	rm -rf build

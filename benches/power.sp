@@ -1,0 +1,33 @@
+* FAGLO supply power with the SAR as kit cells
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/spice/faglo_analog.spice
+.include $ROOT/build/sar/faglo_sar_cells.spice
+.include fixture.spice
+
+* Loosen the truncation-error check
+* The flip of the comparator SR latch driven by the kit flip-flops stops the default
+* transient with "timestep too small" at tt.
+.option trtol=1
+
+* Clock and reset through their source impedance, 2 ns edges
+VCLK clk_source 0 pulse(0 {vddl} 0.5u 2n 2n 498n 1u)
+RCLK clk_source clk 100
+VRST rst_source 0 pwl(0 0 3u 0 3.002u {vddl})
+RRST rst_source rst_n 100
+
+* Synthesised SAR on vddl
+XSAR clk rst_n cmp trim5_in trim4_in trim3_in trim2_in trim1_in trim0_in cal_done_in cmp_clk_in vddl 0 faglo_sar_cells
+
+* Photocurrents
+ISIG pd_sig 0 570p
+IREF pd_ref 0 570p
+
+.control
+save v(vdd_source) v(vddl_source) i(vvdd) i(vvddl) v(cal_done)
+tran 5n 25u 0 20n
+let supply_power = -(v(vdd_source)*i(vvdd) + v(vddl_source)*i(vvddl))
+meas tran t_done when v(cal_done)=0.6 rise=1
+meas tran p_cal avg supply_power from=3u to=12u
+meas tran p_idle avg supply_power from=15u to=25u
+.endc
+.end

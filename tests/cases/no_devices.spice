@@ -1,0 +1,4 @@
+* Netlist with no devices
+
+.subckt no_devices a b
+.ends no_devices

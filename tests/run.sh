@@ -1,0 +1,31 @@
+#!/usr/bin/env bash
+# FAGLO project tests
+set -u
+cd "$(dirname "$0")/.."
+
+passed=0
+failed=0
+missed=()
+
+run() {
+    local name=$1
+    shift
+    echo "== $name"
+    if "$@"; then
+        passed=$((passed + 1))
+    else
+        failed=$((failed + 1))
+        missed+=("$name")
+    fi
+}
+
+run "SAR testbench (Icarus)" tests/sar/run.sh
+run "bench figures" python3 -m unittest -v tests.test_figures
+run "length review tests" python3 -m unittest -v tests.test_lengths
+run "HV length review of spice/" python3 tests/check_lengths.py spice/*.spice
+
+for name in "${missed[@]}"; do
+    echo "failed: $name"
+done
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]

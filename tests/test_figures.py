@@ -1,0 +1,109 @@
+"""Bench figure tests"""
+
+import sys
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import figures  # noqa: E402
+
+CHANNEL_LOG = """\
+t_release           =  3.000000e-06 targ=  3.000000e-06
+t_done              =  1.150300e-05 targ=  1.150300e-05
+clock_period        =  1.000000e-06 targ=  2.500000e-06 trig=  1.500000e-06
+out_400             =  1.449300e+00 from=  1.150000e-04 to=  1.200000e-04
+out_800             =  1.547900e+00 from=  2.150000e-04 to=  2.200000e-04
+"""
+
+
+def channel_log(**changes):
+    lines = []
+    for line in CHANNEL_LOG.splitlines():
+        name = line.split()[0]
+        if name in changes:
+            if changes[name] is None:
+                continue
+            line = f"{name} = {changes[name]}"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def channel_figures(text):
+    return figures.channel(figures.read_values(text, figures.BENCHES["channel"][1]))
+
+
+class ChannelTest(unittest.TestCase):
+    def test_known_step_and_cycles(self):
+        result = channel_figures(CHANNEL_LOG)
+        self.assertAlmostEqual(result["step_mv"], 98.6, places=6)
+        self.assertEqual(result["cal_cycles"], 9)
+
+    def test_step_sign_follows_the_levels(self):
+        result = channel_figures(channel_log(out_400="1.5479", out_800="1.4493"))
+        self.assertAlmostEqual(result["step_mv"], -98.6, places=6)
+
+    def test_cycles_scale_with_the_period(self):
+        result = channel_figures(channel_log(clock_period="5e-07"))
+        self.assertEqual(result["cal_cycles"], 18)
+
+    def test_whole_cycles_are_not_rounded_up(self):
+        result = channel_figures(channel_log(t_done="1.2e-05"))
+        self.assertEqual(result["cal_cycles"], 9)
+
+    def test_done_before_release_fails(self):
+        with self.assertRaises(figures.FigureError):
+            channel_figures(channel_log(t_done="2e-06"))
+
+    def test_missing_value_fails(self):
+        with self.assertRaises(figures.FigureError):
+            channel_figures(channel_log(out_800=None))
+
+    def test_garbled_value_fails(self):
+        with self.assertRaises(figures.FigureError):
+            channel_figures(channel_log(t_done="failed"))
+
+    def test_empty_log_fails(self):
+        with self.assertRaises(figures.FigureError):
+            channel_figures("")
+
+
+class OffsetTest(unittest.TestCase):
+    def values(self, at_10n, at_100n):
+        return {"out_reset": 1.52, "vmid_reset": 1.5, "out_10n": 1.5 + at_10n, "vmid_10n": 1.5,
+                "out_100n": 1.5 + at_100n, "vmid_100n": 1.5}
+
+    def test_larger_magnitude_in_both_orders(self):
+        self.assertAlmostEqual(figures.offset(self.values(0.004, -0.009))["residual_mv"], 9.0, places=6)
+        self.assertAlmostEqual(figures.offset(self.values(-0.009, 0.004))["residual_mv"], 9.0, places=6)
+        self.assertAlmostEqual(figures.offset(self.values(0.012, 0.003))["residual_mv"], 12.0, places=6)
+        self.assertAlmostEqual(figures.offset(self.values(0.003, 0.012))["residual_mv"], 12.0, places=6)
+
+    def test_untrimmed_keeps_its_sign(self):
+        values = self.values(0, 0) | {"out_reset": 1.47}
+        self.assertAlmostEqual(figures.offset(values)["untrimmed_mv"], -30.0, places=6)
+
+    def test_missing_level_fails(self):
+        with self.assertRaises(figures.FigureError):
+            figures.read_values("out_reset = 1.5\n", figures.BENCHES["offset"][1])
+
+
+class PowerTest(unittest.TestCase):
+    def test_larger_average_in_both_orders(self):
+        self.assertAlmostEqual(figures.power({"p_cal": 4e-4, "p_idle": 3e-4})["power_mw"], 0.4)
+        self.assertAlmostEqual(figures.power({"p_cal": 3e-4, "p_idle": 4e-4})["power_mw"], 0.4)
+
+    def test_no_power_fails(self):
+        with self.assertRaises(figures.FigureError):
+            figures.power({"p_cal": 0.0, "p_idle": -1e-6})
+
+
+class CommandTest(unittest.TestCase):
+    def test_missing_log_fails(self):
+        self.assertEqual(figures.main(["channel", "/nonexistent/run.log"]), 1)
+
+    def test_unknown_bench_fails(self):
+        self.assertEqual(figures.main(["nobench"]), 2)
+
+
+if __name__ == "__main__":
+    unittest.main()
