@@ -5,8 +5,6 @@ VVDD vdd_source 0 {vdd}
 RVDD vdd_source vdd 1
 VVDDL vddl_source 0 {vddl}
 RVDDL vddl_source vddl 1
-CDECOUPLE vdd 0 100p
-CDECOUPLEL vddl 0 100p
 VVMID vmid_source 0 1.5
 RVMID vmid_source vmid 100
 

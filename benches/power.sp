@@ -4,10 +4,10 @@
 .include $ROOT/build/sar/faglo_sar_cells.spice
 .include fixture.spice
 
-* Loosen the truncation-error check
-* The flip of the comparator SR latch driven by the kit flip-flops stops the default
-* transient with "timestep too small" at tt.
-.option trtol=1
+* Relax the transient controls
+* With the SAR as kit cells the default transient stops with "timestep too small" just after
+* a clock edge. A looser truncation check and gmin of 10 pS let it run to the end.
+.option gmin=1e-11 trtol=1
 
 * Clock and reset through their source impedance, 2 ns edges
 VCLK clk_source 0 pulse(0 {vddl} 0.5u 2n 2n 498n 1u)
