@@ -44,6 +44,11 @@ at femtosecond steps swamps every other entry of the matrix. The testbenches fee
 through 1 ohm alone, and the power bench sets ``gmin=1e-11 trtol=1``, with which it runs to the
 end. The comparator's own block bench also needs ``trtol=1``.
 
+Without the decoupling capacitors, one offset sample (tt, sample 5) still stopped 34 ns into
+the fifth strobe. The comparator had no wire load on its inner nets, so the nets between two off
+devices of the SR latch (``q_mid``, ``q_n_mid``) were nearly floating. With 2 fF of estimated
+wiring on each inner net the sample runs through, with the default options.
+
 Comparator repeating its decision
 ---------------------------------
 
