@@ -26,12 +26,27 @@ from `vddl` (1.08 to 1.32 V), over 0 to 70 C.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and from the sign-off run
-`signoff run signoff/faglo.toml` of this commit, at the corners of the specification. The
-SAR runs as Verilated RTL in d_cosim in `channel` and `offset`, and as kit cells at transistor
-level in `power`.
+Every figure below comes from the schematic, because no block is drawn yet. They were printed
+by `signoff run signoff/faglo.toml` in the run of `.ci/run` on a clean clone on 2026-12-19, at
+the corners of the specification (tt is 3.3 V, 1.2 V, 27 C, ss_cold and ss_hot are 3.0 V,
+1.08 V at 0 C and 70 C, ff_cold is 3.6 V, 1.32 V, 0 C). The SAR runs as Verilated RTL in
+d_cosim in `channel` and `offset`, and as kit cells at transistor level in `power`.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+| Step after self-calibration, 400 to 800 pA | at least 60 mV | 98.6 | 88.5 | 109.8 | 91.7 | `channel` |
+| Calibration, clock cycles after reset | at most 20 | 9 | 9 | 9 | 9 | `channel` |
+| Settled step after a trim search | at least 60 mV | 98.6 | 88.5 | 109.8 | 91.7 | `step` |
+| Bandwidth at 100 nA | at least 1 MHz (2 stretch) | 3.49 | 3.38 | 2.90 | 4.09 | `ac` |
+| Output noise, 100 Hz to 10 MHz (.noise estimate) | at most 1.5 mV (1.2 stretch) | 1.22 | 1.11 | 1.23 | 1.22 | `noise` |
+| Residual offset, largest of 20 samples | at most 25 mV | 6.9 | 7.0 | 7.1 | 6.7 | `offset` |
+| Untrimmed offset, one sigma of 20 samples | reported | 21.2 | 21.0 | 20.9 | 21.4 | `offset` |
+| Gain stage phase margin | at least 60 deg | 77.9 | 83.3 | 81.1 | 73.5 | `loop` |
+| Supply power at 3.3 V, 1.2 V, 27 C | at most 0.9 mW | 0.340 | | | | `power` |
+
+The noise stretch limit of 1.2 mV is missed at three corners. At tt the shot noise of the two
+photocurrents alone gives 0.88 mV of the 1.22 mV, from an ngspice .noise breakdown by device of
+the same deck. The model row and the SAR's bench and flow rows have no figure yet.
 
 The rows still open, and the parts not built yet, are listed with their reasons in
 `signoff/pending`.
