@@ -6,24 +6,11 @@
 .include $ROOT/spice/faglo_level_up.spice
 .include $ROOT/spice/faglo_comparator.spice
 
-* Supplies and midscale through their source impedance
-VVDD vdd_source 0 {vdd}
-RVDD vdd_source vdd 1
-VVDDL vddl_source 0 {vddl}
-RVDDL vddl_source vddl 1
-VVMID vmid_source 0 1.5
-RVMID vmid_source vmid 100
-IBIAS vdd ibias 10u
-RBIAS vdd ibias 100meg
+.include supplies.spice
 
-* Pixels at 100 nA with their loads
+* Photocurrents
 ISIG pd_sig 0 100n
 IREF pd_ref 0 100n
-CPDS pd_sig 0 60f
-CPDR pd_ref 0 60f
-XCOLS col_sig 0 cparasitic c=350f
-XCOLR col_ref 0 cparasitic c=350f
-RSEL sel_n 0 1k
 
 * Analog top with the loop opened between out and fb
 XCORE pd_sig pd_ref sel_n col_sig col_ref vmid n p out fb ib vbp ibias vdd 0 faglo_core

@@ -9,11 +9,8 @@
 * a clock edge. A looser truncation check and gmin of 10 pS let it run to the end.
 .option gmin=1e-11 trtol=1
 
-* Clock and reset through their source impedance, 2 ns edges
-VCLK clk_source 0 pulse(0 {vddl} 0.5u 2n 2n 498n 1u)
-RCLK clk_source clk 100
-VRST rst_source 0 pwl(0 0 3u 0 3.002u {vddl})
-RRST rst_source rst_n 100
+.param t_release=3u
+.include clock.spice
 
 * Synthesised SAR on vddl
 XSAR clk rst_n cmp trim5_in trim4_in trim3_in trim2_in trim1_in trim0_in cal_done_in cmp_clk_in vddl 0 faglo_sar_cells

@@ -1,10 +1,6 @@
 * FAGLO SAR in d_cosim
 
-* Clock and reset through their source impedance, 2 ns edges
-VCLK clk_source 0 pulse(0 {vddl} 0.5u 2n 2n 498n 1u)
-RCLK clk_source clk 100
-VRST rst_source 0 pwl(0 0 {t_release} 0 {t_release+2n} {vddl})
-RRST rst_source rst_n 100
+.include clock.spice
 
 * Verilated SAR between bridges
 .model sar_in adc_bridge(in_low={0.4*vddl} in_high={0.6*vddl})
