@@ -91,9 +91,11 @@ with `clk` (1 MHz), `rst_n`, `cmp`, `trim[5:0]`, `cal_done` and `cmp_clk`.
 
 ## Calibration
 
-During reset the trim word is 100000 and `cal_done` is low. Two clock edges after `rst_n`
-rises, the SAR raises `busy`, and the comparator clock `cmp_clk = busy & ~clk` fires once in
-every cycle, 500 ns after the code changed. At each rising edge the SAR keeps the trial bit when
+During reset the trim word is 100000 and `cal_done` is low. The first two rising clock edges
+after `rst_n` rises synchronise the release, and the third raises `busy`. The comparator clock
+`cmp_clk = busy & ~clk` then fires once in every cycle, 500 ns after the code changed. In the
+`channel` testbench `rst_n` rises at 3.0 us, the edges at 3.5 and 4.5 us synchronise it, `busy`
+rises at 5.5 us and the first strobe is at 6.0 us. At each rising edge the SAR keeps the trial bit when
 `out` is above `vmid` and sets the next one. A half-unit sink on `n` is on while `cal_done` is
 low, so the search rounds to the nearest code. After the sixth decision `cal_done` rises, the
 comparator clock stops and the trim word holds until the next reset. Calibration takes 9 clock
