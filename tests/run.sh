@@ -22,6 +22,8 @@ run() {
 run "SAR testbench (Icarus)" tests/sar/run.sh
 run "bench figures" python3 -m unittest -v tests.test_figures
 run "length review tests" python3 -m unittest -v tests.test_lengths
+run "level shifter summary" python3 -m unittest -v tests.test_level_up_summary
+run "corner table" python3 -m unittest -v tests.test_corners
 run "HV length review of spice/" python3 tests/check_lengths.py spice/*.spice
 
 for name in "${missed[@]}"; do
