@@ -24,6 +24,7 @@ run "bench figures" python3 -m unittest -v tests.test_figures
 run "length review tests" python3 -m unittest -v tests.test_lengths
 run "level shifter summary" python3 -m unittest -v tests.test_level_up_summary
 run "corner table" python3 -m unittest -v tests.test_corners
+run "crossed corner record" python3 -m unittest -v tests.test_crossings_record
 run "HV length review of spice/" python3 tests/check_lengths.py spice/*.spice
 
 for name in "${missed[@]}"; do
