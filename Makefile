@@ -4,10 +4,11 @@ CONFIG := signoff/faglo.toml
 
 .PHONY: all channel signoff test clean
 
-all: sar-cosim sar-synth
+all: sar-cosim sar-synth layout
 
 include mk/sar.mk
 include mk/blocks.mk
+include mk/layout.mk
 
 # Run the main job: the channel at typical
 channel: all

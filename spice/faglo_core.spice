@@ -17,9 +17,6 @@ XCR col_ref in_ref vbp vbn vdd vss faglo_column
 * Gain of 4 around the OTA
 XG in_sig in_ref vmid n p out fb ib vdd vss faglo_gain
 
-* Estimated wire loads
-* The column outputs run about 100 um to the gain stage.
-XWS in_sig vss cparasitic c=15f
-XWR in_ref vss cparasitic c=15f
+* Wire loads of the core come from its extracted layout, so none are estimated here.
 
 .ends faglo_core

@@ -28,9 +28,4 @@ xleadp p vmid cap_cmim w=8.5u l=8.5u
 
 xota n p out ib vdd vss faglo_ota
 
-* Estimated wire loads
-xwiren n vss cparasitic c=10f
-xwirep p vss cparasitic c=10f
-xwirefb fb vss cparasitic c=5f
-
 .ends faglo_gain

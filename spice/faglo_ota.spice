@@ -31,10 +31,4 @@ xsource out ib vdd vdd sg13_hv_pmos w=100u l=2u ng=10
 xnull x z vss rppd w=2u l=150u
 xmiller z out cap_cmim w=15u l=15u
 
-* Estimated wire loads
-xwiretail tail vss cparasitic c=5f
-xwirem m vss cparasitic c=5f
-xwirex x vss cparasitic c=5f
-xwireout out vss cparasitic c=10f
-
 .ends faglo_ota

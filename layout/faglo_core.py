@@ -1,0 +1,418 @@
+# FAGLO core layout
+
+import os
+import sys
+
+kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path[0:0] = [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev library
+
+LAYERS = {"Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "Via1": 19,
+          "Metal3": 30, "NWell": 31, "ThickGateOx": 44, "Metal4": 50, "Metal5": 67,
+          "TopMetal1": 126}
+WIRE = 0.4
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("faglo_core")
+
+
+# Drawing helpers
+
+def layer(name, purpose=0):
+    return layout.layer(LAYERS[name], purpose)
+
+
+def box(name, x1, y1, x2, y2):
+    shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    top.shapes(layer(name)).insert(shape)
+    return shape
+
+
+def hwire(name, x1, x2, y, width=WIRE):
+    return box(name, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+
+
+def vwire(name, x, y1, y2, width=WIRE):
+    return box(name, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
+
+
+def place(name, x, y, mirror=False, **params):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(x, y))
+    return top.insert(db.DCellInstArray(cell.cell_index(), trans))
+
+
+def shapes(instance, name):
+    region = db.Region(instance.cell.begin_shapes_rec(layer(name))).merged()
+    boxes = (polygon.bbox().to_dtype(layout.dbu) for polygon in region.each())
+    return sorted((instance.dcplx_trans * one for one in boxes), key=lambda one: (one.left, one.bottom))
+
+
+def stack(x, y, bottom, upper):
+    place("via_stack", x, y, b_layer=bottom, t_layer=upper)
+
+
+def via1(x, y):
+    # Widen the 0.16 um contact stripe locally so Via1 keeps its enclosure
+    box("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+    box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box("Metal2", x - 0.25, y - 0.15, x + 0.25, y + 0.15)
+
+
+def pin(name, shape, text):
+    top.shapes(layer(name, 2)).insert(shape)
+    top.shapes(layer(name, 25)).insert(db.DText(text, db.DTrans(shape.center().x, shape.center().y)))
+
+
+def mos(kind, x, y, w, l, ng=1):
+    """Place a transistor centred on x with its Activ from y, and strap it.
+
+    Even contact stripes join on a Metal1 bar below the device ("outer"),
+    odd stripes on a Metal2 bar across its middle ("inner"), and every finger
+    on a contacted poly bar above it ("gate").
+    """
+    # Devices left of the axis are mirror images of those right of it
+    width = 0.3 + ng * (float(l[:-1]) + 0.38)
+    mirror = x < 0
+    device = place(kind, x + width / 2 if mirror else x - width / 2, y, mirror, w=w, l=l, ng=ng)
+    fingers = shapes(device, "GatPoly")
+    stripes = shapes(device, "Metal1")[::-1 if mirror else 1]
+    activ = shapes(device, "Activ")[0]
+    oxide = shapes(device, "ThickGateOx")[0]
+
+    # Gate bar, contacted beyond the PCell's own oxide edge
+    bar = oxide.top + 0.1
+    for finger in fingers:
+        box("GatPoly", finger.left, finger.top, finger.right, bar + 0.4)
+        box("Cont", finger.center().x - 0.08, bar + 0.12, finger.center().x + 0.08, bar + 0.28)
+    box("GatPoly", fingers[0].left, bar, fingers[-1].right, bar + 0.4)
+    gate = box("Metal1", fingers[0].left, bar + 0.03, fingers[-1].right, bar + 0.37)
+
+    # Outer stripes down to a Metal1 bar
+    outer_stripes = stripes[0::2]
+    for stripe in outer_stripes:
+        box("Metal1", stripe.left, activ.bottom - 0.8, stripe.right, stripe.bottom)
+    outer = box("Metal1", min(one.left for one in outer_stripes), activ.bottom - 0.8,
+                max(one.right for one in outer_stripes), activ.bottom - 0.5)
+
+    # Inner stripes up to a Metal2 bar
+    inner_stripes = stripes[1::2]
+    middle = activ.center().y
+    for stripe in inner_stripes:
+        via1(stripe.center().x, middle)
+    inner = box("Metal2", min(one.center().x for one in inner_stripes) - 0.25, middle - 0.15,
+                max(one.center().x for one in inner_stripes) + 0.25, middle + 0.15)
+    return {"gate": gate, "outer": outer, "inner": inner, "activ": activ}
+
+
+def tie(kind, x, y, width):
+    """Place a tap centred on x with its Activ from y, and return its Metal1."""
+    tap = place(kind, x - width / 2, y, w=f"{width}u", l="1u")
+    return shapes(tap, "Metal1")[0]
+
+
+def to_outer(device, tap):
+    """Join a tap under a device to the device's outer bar."""
+    x = device["outer"].center().x
+    half = min(tap.width(), device["outer"].width()) / 2
+    box("Metal1", x - half, tap.top - 0.1, x + half, device["outer"].bottom + 0.1)
+
+
+def centre(shape):
+    return shape.center().x, shape.center().y
+
+
+# Floorplan
+# x = 0 is the axis of symmetry. The resistor row fills 0 < y < 309.3, the
+# followers and pixels lie above it and the OTA below it. Inner buses run
+# horizontally on Metal4 and every drop to a device terminal is on Metal3.
+VSS_X, VDD_X = -19.5, 19.5
+PAIR = (-10.5, -3.5, 3.5, 10.5)     # common-centroid rows: sig, ref, ref, sig
+SIG, REF = (PAIR[0], PAIR[3]), (PAIR[1], PAIR[2])
+
+
+# Resistor row
+# Ten 40 kohm units and a dummy at each end. Each leg's R2 centroid sits on the axis.
+UNITS = ["dummy", "r2p", "r2n", "r2p", "r2n", "r1n", "r1p", "r2n", "r2p", "r2n", "r2p", "dummy"]
+LENGTH = 309.3
+centres = [-16.5 + 3.0 * index for index in range(len(UNITS))]
+heads = []
+for x in centres:
+    unit = place("rppd", x - 1.0, 0.0, w="2u", l=f"{LENGTH}u", b=0)
+    low, high = sorted(shapes(unit, "Metal1"), key=lambda one: one.bottom)
+    heads.append((low, high))
+
+# Chain the legs: top and bottom joins on Metal2 tracks
+TOP_TRACKS = {"vss": 310.4, "n1": 311.3, "n3": 311.3, "p1": 312.2, "p3": 312.2}
+BOTTOM_TRACKS = {"vss": -1.2, "n": -2.1, "p": -2.1, "n2": -3.0, "p2": -3.9}
+top_nets = {0: "vss", 11: "vss", 4: "n1", 2: "n1", 7: "n3", 9: "n3", 8: "p1", 10: "p1", 3: "p3", 1: "p3"}
+bottom_nets = {0: "vss", 11: "vss", 4: "n", 5: "n", 2: "n2", 7: "n2", 6: "p", 8: "p", 10: "p2", 3: "p2"}
+for index, net in top_nets.items():
+    vwire("Metal1", centres[index], heads[index][1].center().y, TOP_TRACKS[net])
+    via1(centres[index], TOP_TRACKS[net])
+for index, net in bottom_nets.items():
+    vwire("Metal1", centres[index], heads[index][0].center().y, BOTTOM_TRACKS[net])
+    via1(centres[index], BOTTOM_TRACKS[net])
+for net, y in TOP_TRACKS.items():
+    members = [centres[index] for index, name in top_nets.items() if name == net]
+    hwire("Metal2", min(members + ([VSS_X] if net == "vss" else [])), max(members), y)
+for net, y in BOTTOM_TRACKS.items():
+    members = [centres[index] for index, name in bottom_nets.items() if name == net]
+    members += {"vss": [VSS_X], "n": [-6.0], "p": [6.0]}.get(net, [])
+    hwire("Metal2", min(members), max(members), y)
+stack(VSS_X, TOP_TRACKS["vss"], "Metal2", "Metal3")
+stack(VSS_X, BOTTOM_TRACKS["vss"], "Metal2", "Metal3")
+n_track = hwire("Metal2", -6.0, centres[5], BOTTOM_TRACKS["n"])
+p_track = hwire("Metal2", centres[6], 6.0, BOTTOM_TRACKS["p"])
+pin("Metal2", n_track, "n")
+pin("Metal2", p_track, "p")
+
+# Leg inputs up to the follower rows
+IN_Y = 313.4
+for index in (5, 6):
+    vwire("Metal1", centres[index], heads[index][1].center().y, IN_Y)
+    stack(centres[index], IN_Y, "Metal1", "Metal3")
+
+# Feedback and midscale ends down to Metal4
+END_Y = -4.9
+for index in (9, 1):
+    vwire("Metal1", centres[index], heads[index][0].center().y, END_Y)
+    stack(centres[index], END_Y, "Metal1", "Metal4")
+
+
+# Lead capacitors
+# Matched units side by side in the same orientation. Top plates (n, p) leave
+# upwards on TopMetal1, bottom plates (fb, vmid) through a Metal5 tab.
+CAP_Y = -17.0
+lead = {}
+for net, x in (("n", -6.25), ("p", 6.25)):
+    cap = place("cmim", x - 4.25, CAP_Y, w="8.5u", l="8.5u")
+    plate = shapes(cap, "TopMetal1")[0]
+    exit_x = -6.0 if net == "n" else 6.0
+    box("TopMetal1", exit_x - 1.0, plate.top - 1.0, exit_x + 1.0, -5.73)
+    stack(exit_x, -6.55, "Metal3", "TopMetal1")
+    vwire("Metal3", exit_x, BOTTOM_TRACKS[net], -6.55)
+    stack(exit_x, BOTTOM_TRACKS[net], "Metal2", "Metal3")
+    lead[net] = shapes(cap, "Metal5")[0]
+
+FB_Y, VMID_Y = -4.9, -5.75
+fb = hwire("Metal4", centres[9], -10.7, FB_Y)
+vwire("Metal4", centres[1], END_Y, VMID_Y)
+vmid = hwire("Metal4", centres[1], 10.7, VMID_Y)
+for x, y, plate in ((-10.7, FB_Y, lead["n"]), (10.7, VMID_Y, lead["p"])):
+    box("Metal5", x - 0.4, plate.top - 0.1, x + 0.4, y + 0.4)
+    stack(x, y, "Metal4", "Metal5")
+pin("Metal4", fb, "fb")
+pin("Metal4", vmid, "vmid")
+
+
+# Power trunks
+vss_trunk = vwire("Metal3", VSS_X, -39.5, 365.5, 1.0)
+vdd_trunk = vwire("Metal3", VDD_X, -53.65, 363.2, 1.0)
+pin("Metal3", vss_trunk, "vss")
+pin("Metal3", vdd_trunk, "vdd")
+
+
+# Column sinks (M3 of each column)
+tap = tie("ptap1", -3.0, 315.0, 33.0)
+box("Metal1", VSS_X - 0.35, tap.bottom, tap.left, tap.top)
+stack(VSS_X, tap.center().y, "Metal1", "Metal3")
+sinks = [mos("nmosHV", x, 317.4, "8u", "2u", 2) for x in PAIR]
+box("Metal1", sinks[0]["outer"].left, sinks[0]["outer"].bottom, sinks[-1]["outer"].right, sinks[0]["outer"].top)
+for device in sinks:
+    to_outer(device, tap)
+vbn = box("Metal1", sinks[0]["gate"].left, sinks[0]["gate"].bottom, sinks[-1]["gate"].right, sinks[0]["gate"].top)
+pin("Metal1", vbn, "vbn")
+
+# Column followers (M2 of each column)
+followers = [mos("nmosHV", x, 326.0, "10u", "1u", 2) for x in PAIR]
+box("Metal2", followers[0]["inner"].left, followers[0]["inner"].bottom, VDD_X, followers[0]["inner"].top)
+stack(VDD_X, followers[0]["inner"].center().y, "Metal2", "Metal3")
+
+# Column sources (M1 of each column) in one n-well on vdd
+sources = [mos("pmosHV", x, 338.4, "4u", "2u", 2) for x in PAIR]
+for device in sources:
+    to_outer(device, tie("ntap1", device["outer"].center().x, 336.2, 2.0))
+box("Metal1", sources[0]["outer"].left, sources[0]["outer"].bottom, VDD_X, sources[0]["outer"].top)
+stack(VDD_X, sources[0]["outer"].center().y, "Metal1", "Metal3")
+vbp = box("Metal1", sources[0]["gate"].left, sources[0]["gate"].bottom, sources[-1]["gate"].right, sources[0]["gate"].top)
+pin("Metal1", vbp, "vbp")
+box("NWell", sources[0]["activ"].left - 0.62, 335.58, sources[-1]["activ"].right + 0.62, sources[0]["activ"].top + 0.62)
+
+# Pixel followers (M3 of each pixel), each half in its own n-well on its source
+followers_px = [mos("pmosHV", x, 346.0, "10u", "0.5u", 2) for x in PAIR]
+for device in followers_px:
+    to_outer(device, tie("ntap1", device["outer"].center().x, 343.8, 1.5))
+    box("NWell", device["activ"].left - 0.62, 343.18, device["activ"].right + 0.62, device["activ"].top + 0.62)
+box("Metal2", VSS_X, followers_px[0]["inner"].bottom, followers_px[-1]["inner"].right, followers_px[0]["inner"].top)
+stack(VSS_X, followers_px[0]["inner"].center().y, "Metal2", "Metal3")
+
+
+# Pixels, signal on the left and its mirror image on the right
+pixels = {}
+for side, sign in (("sig", -1), ("ref", 1)):
+    upper = mos("nmosHV", sign * 9.0, 356.0, "4u", "2u")       # M1, vdd to x
+    lower = mos("nmosHV", sign * 4.0, 356.0, "4u", "2u")       # M2, x to pd
+    select = mos("pmosHV", sign * 15.5, 356.0, "10u", "0.5u", 2)  # M4, s to col
+    to_outer(select, tie("ntap1", select["outer"].center().x, 353.8, 1.5))
+    box("NWell", select["activ"].left - 0.62, 353.18, select["activ"].right + 0.62, select["activ"].top + 0.62)
+
+    # Diode M1: gate to its drain
+    drain_x = upper["inner"].center().x
+    box("Metal1", min(upper["gate"].left, drain_x - 0.2), upper["gate"].bottom,
+        max(upper["gate"].right, drain_x + 0.2), upper["gate"].top)
+    box("Metal2", drain_x - 0.2, upper["inner"].center().y, drain_x + 0.2, upper["gate"].center().y)
+    via1(drain_x, upper["gate"].center().y)
+
+    # Node x: M1 source, M2 gate and drain, through the gap between them
+    gap_x = sign * 6.5
+    box("Metal1", upper["outer"].left if sign < 0 else gap_x - 0.2, upper["outer"].bottom,
+        gap_x + 0.2 if sign < 0 else upper["outer"].right, upper["outer"].top)
+    vwire("Metal1", gap_x, upper["outer"].center().y, lower["gate"].center().y)
+    box("Metal1", min(gap_x, lower["gate"].left), lower["gate"].bottom, max(gap_x, lower["gate"].right), lower["gate"].top)
+    box("Metal2", min(gap_x, lower["inner"].left), lower["inner"].bottom, max(gap_x, lower["inner"].right), lower["inner"].top)
+    via1(gap_x, lower["inner"].center().y)
+    pixels[side] = {"upper": upper, "lower": lower, "select": select}
+
+# Substrate ties above the pixels
+tap = tie("ptap1", 0.0, 365.0, 24.0)
+box("Metal1", VSS_X - 0.35, tap.bottom, tap.left, tap.top)
+stack(VSS_X, tap.center().y, "Metal1", "Metal3")
+
+
+# Follower buses
+def bus(y, drops, label=None):
+    """Run a Metal4 bus at y and drop to each (x, y, layer) terminal on Metal3."""
+    xs = [x for x, _, _ in drops]
+    wire = hwire("Metal4", min(xs), max(xs), y)
+    for x, terminal_y, terminal_layer in drops:
+        if terminal_layer != "Metal3":
+            stack(x, terminal_y, terminal_layer, "Metal3")
+        vwire("Metal3", x, terminal_y, y, 0.7)
+        stack(x, y, "Metal3", "Metal4")
+    if label:
+        pin("Metal4", wire, label)
+    return wire
+
+
+def drops(devices, part, layer_name, offset=0.0):
+    return [(device[part].center().x + offset, device[part].center().y, layer_name) for device in devices]
+
+
+sig, ref = [sinks[0], sinks[3]], [sinks[1], sinks[2]]
+fsig, fref = [followers[0], followers[3]], [followers[1], followers[2]]
+ssig, sref = [sources[0], sources[3]], [sources[1], sources[2]]
+psig, pref = [followers_px[0], followers_px[3]], [followers_px[1], followers_px[2]]
+
+bus(323.3, drops(sig, "inner", "Metal2") + drops(fsig, "outer", "Metal1") + [(centres[5], IN_Y, "Metal3")], "in_sig")
+bus(324.2, drops(ref, "inner", "Metal2") + drops(fref, "outer", "Metal1") + [(centres[6], IN_Y, "Metal3")], "in_ref")
+
+for side, sign, members, followers_side, label, y in (("sig", -1, ssig, fsig, "col_sig", 333.0),
+                                                      ("ref", 1, sref, fref, "col_ref", 333.9)):
+    select = pixels[side]["select"]
+    box("Metal1", min(select["outer"].left, sign * 17.5), select["outer"].bottom,
+        max(select["outer"].right, sign * 17.5), select["outer"].top)
+    bus(y, drops(followers_side, "gate", "Metal1") + drops(members, "inner", "Metal2")
+        + [(sign * 17.5, select["outer"].center().y, "Metal1")], label)
+
+for side, members, y in (("sig", psig, 342.3), ("ref", pref, 343.1)):
+    select = pixels[side]["select"]
+    bus(y, drops(members, "outer", "Metal1") + drops([select], "inner", "Metal2"))
+
+for side, members, label, y in (("sig", psig, "pd_sig", 353.2), ("ref", pref, "pd_ref", 354.1)):
+    lower = pixels[side]["lower"]
+    axis_x = 1.5 if lower["outer"].center().x > 0 else -1.5
+    box("Metal1", min(axis_x - 0.35, lower["outer"].left), lower["outer"].bottom,
+        max(axis_x + 0.35, lower["outer"].right), lower["outer"].top)
+    bus(y, drops(members, "gate", "Metal1") + [(axis_x, lower["outer"].center().y, "Metal1")], label)
+
+bus(363.2, [(pixels[side]["upper"]["gate"].center().x, pixels[side]["upper"]["gate"].center().y, "Metal1")
+                      for side in ("sig", "ref")] + [(VDD_X, 363.2, "Metal3")])
+bus(364.1, [(pixels[side]["select"]["gate"].center().x, pixels[side]["select"]["gate"].center().y, "Metal1")
+                      for side in ("sig", "ref")], "sel_n")
+
+
+# OTA input pair, common centroid in one n-well on the tail
+pair = [mos("pmosHV", x, -26.5, "10u", "0.8u", 2) for x in (-7.5, -2.5, 2.5, 7.5)]
+inn, inp = [pair[0], pair[3]], [pair[1], pair[2]]
+for device in pair:
+    to_outer(device, tie("ntap1", device["outer"].center().x, -28.7, 1.5))
+tail_line = box("Metal1", pair[0]["outer"].left, pair[0]["outer"].bottom, pair[-1]["outer"].right, pair[0]["outer"].top)
+box("NWell", pair[0]["activ"].left - 0.62, -29.32, pair[-1]["activ"].right + 0.62, pair[0]["activ"].top + 0.62)
+bus(-19.0, drops(inn, "gate", "Metal1") + [(-6.0, -6.55, "Metal3")])
+bus(-19.9, drops(inp, "gate", "Metal1") + [(6.0, -6.55, "Metal3")])
+
+# Mirror load and second stage driver
+mirror = mos("nmosHV", -3.5, -37.8, "4u", "4u")
+load = mos("nmosHV", 3.5, -37.8, "4u", "4u")
+drive = mos("nmosHV", 12.0, -37.8, "10u", "2u", 2)
+box("Metal1", mirror["outer"].left, mirror["outer"].bottom, drive["outer"].right, mirror["outer"].top)
+tap = tie("ptap1", -2.0, -40.0, 34.0)
+box("Metal1", VSS_X - 0.35, tap.bottom, tap.left, tap.top)
+stack(VSS_X, tap.center().y, "Metal1", "Metal3")
+for device in (mirror, load, drive):
+    to_outer(device, tap)
+drain_x = mirror["inner"].center().x
+box("Metal1", min(mirror["gate"].left, drain_x - 0.2), mirror["gate"].bottom,
+    max(mirror["gate"].right, drain_x + 0.2), mirror["gate"].top)
+box("Metal2", drain_x - 0.2, mirror["inner"].center().y, drain_x + 0.2, mirror["gate"].center().y)
+via1(drain_x, mirror["gate"].center().y)
+
+# Null resistor beside the resistor row, x at its foot and z at its head
+NULL_X = 25.5
+null = place("rppd", NULL_X - 1.0, -30.0, w="2u", l="150u", b=0)
+foot, head = sorted(shapes(null, "Metal1"), key=lambda one: one.bottom)
+bus(-30.0, drops(inn, "inner", "Metal2") + drops([mirror, load], "gate", "Metal1"))
+box("Metal1", NULL_X - 0.35, -30.9, NULL_X + 0.35, foot.top)
+bus(-30.9, drops(inp, "inner", "Metal2") + drops([load], "inner", "Metal2")
+    + drops([drive], "gate", "Metal1") + [(NULL_X, -30.9, "Metal1")])
+
+# Bias diode, tail and second stage source in one n-well on vdd
+bias = mos("pmosHV", -17.0, -53.0, "20u", "2u", 2)
+tail = mos("pmosHV", -7.5, -53.0, "40u", "2u", 4)
+source = mos("pmosHV", 10.5, -53.0, "100u", "2u", 10)
+pmos = (bias, tail, source)
+for device in pmos:
+    to_outer(device, tie("ntap1", device["outer"].center().x, -55.2, 2.0))
+box("Metal1", bias["outer"].left, bias["outer"].bottom, source["outer"].right, bias["outer"].top)
+stack(VDD_X, bias["outer"].center().y, "Metal1", "Metal3")
+box("NWell", bias["activ"].left - 0.62, -55.82, source["activ"].right + 0.62, bias["activ"].top + 0.62)
+ib = box("Metal1", bias["gate"].left, bias["gate"].bottom, source["gate"].right, bias["gate"].top)
+pin("Metal1", ib, "ib")
+box("Metal2", -17.2, bias["inner"].center().y, -16.8, bias["gate"].center().y)
+via1(-17.0, bias["gate"].center().y)
+
+# Tail up to the input pair's sources and well
+tail_x = tail["inner"].right - 0.25
+stack(tail_x, tail["inner"].center().y, "Metal2", "Metal3")
+vwire("Metal3", tail_x, tail["inner"].center().y, tail_line.center().y)
+stack(tail_x, tail_line.center().y, "Metal1", "Metal3")
+
+# Miller capacitor under the second stage, z back up to the null resistor
+miller = place("cmim", 5.0, -72.5, w="15u", l="15u")
+plate = shapes(miller, "TopMetal1")[0]
+box("TopMetal1", plate.right - 2.0, -66.0, 29.3, -64.0)
+stack(28.5, -65.0, "Metal3", "TopMetal1")
+box("Metal1", head.left, head.bottom, 28.85, head.top)
+stack(28.5, head.center().y, "Metal1", "Metal3")
+vwire("Metal3", 28.5, -65.0, head.center().y)
+
+# Output from the driver through the source's drain to the Miller bottom plate
+out_x = drive["inner"].center().x
+stack(out_x, drive["inner"].center().y, "Metal2", "Metal3")
+stack(out_x, source["inner"].center().y, "Metal2", "Metal3")
+stack(out_x, -58.0, "Metal3", "Metal5")
+out = vwire("Metal3", out_x, drive["inner"].center().y, -58.0)
+pin("Metal3", out, "out")
+
+
+# Thick oxide over every transistor row
+box("ThickGateOx", -23.0, 314.4, 23.0, 367.0)
+box("ThickGateOx", -23.0, -56.5, 23.5, -18.2)
+
+os.makedirs("build/gds", exist_ok=True)
+layout.write("build/gds/faglo_core.gds")
+print("wrote build/gds/faglo_core.gds")
