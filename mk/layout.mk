@@ -2,6 +2,7 @@
 
 LAYOUT_GDS := build/gds/faglo_core.gds
 LAYOUT_PNG := doc/faglo_core_layout.png
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: layout layout-png
 
