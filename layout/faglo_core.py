@@ -186,24 +186,21 @@ for index in (9, 1):
 # Lead capacitors
 # Matched units side by side in the same orientation. Top plates (n, p) leave
 # upwards on TopMetal1, bottom plates (fb, vmid) through a Metal5 tab.
-CAP_Y = -17.0
-lead = {}
-for net, x in (("n", -6.25), ("p", 6.25)):
-    cap = place("cmim", x - 4.25, CAP_Y, w="8.5u", l="8.5u")
-    plate = shapes(cap, "TopMetal1")[0]
-    exit_x = -6.0 if net == "n" else 6.0
-    box("TopMetal1", exit_x - 1.0, plate.top - 1.0, exit_x + 1.0, -5.73)
+CAP_Y, CAP_TOP = -17.0, -8.5
+place("cmim", -10.5, CAP_Y, w="8.5u", l="8.5u")   # xleadn, n to fb
+place("cmim", 2.0, CAP_Y, w="8.5u", l="8.5u")     # xleadp, p to vmid
+for net, exit_x in (("n", -6.0), ("p", 6.0)):
+    box("TopMetal1", exit_x - 1.0, CAP_TOP - 1.5, exit_x + 1.0, -5.73)
     stack(exit_x, -6.55, "Metal3", "TopMetal1")
     vwire("Metal3", exit_x, BOTTOM_TRACKS[net], -6.55)
     stack(exit_x, BOTTOM_TRACKS[net], "Metal2", "Metal3")
-    lead[net] = shapes(cap, "Metal5")[0]
 
 FB_Y, VMID_Y = -4.9, -5.75
 fb = hwire("Metal4", centres[9], -10.7, FB_Y)
 vwire("Metal4", centres[1], END_Y, VMID_Y)
 vmid = hwire("Metal4", centres[1], 10.7, VMID_Y)
-for x, y, plate in ((-10.7, FB_Y, lead["n"]), (10.7, VMID_Y, lead["p"])):
-    box("Metal5", x - 0.4, plate.top - 0.1, x + 0.4, y + 0.4)
+for x, y in ((-10.7, FB_Y), (10.7, VMID_Y)):
+    box("Metal5", x - 0.4, CAP_TOP + 0.5, x + 0.4, y + 0.4)
     stack(x, y, "Metal4", "Metal5")
 pin("Metal4", fb, "fb")
 pin("Metal4", vmid, "vmid")
@@ -413,6 +410,7 @@ pin("Metal3", out, "out")
 box("ThickGateOx", -23.0, 314.4, 23.0, 367.0)
 box("ThickGateOx", -23.0, -56.5, 23.5, -18.2)
 
-os.makedirs("build/gds", exist_ok=True)
-layout.write("build/gds/faglo_core.gds")
-print("wrote build/gds/faglo_core.gds")
+output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/faglo_core.gds"
+os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
+layout.write(output)
+print(f"wrote {output}")

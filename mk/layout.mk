@@ -10,7 +10,7 @@ layout: $(LAYOUT_GDS)
 
 # Draw the core with the kit's PCells
 $(LAYOUT_GDS): layout/faglo_core.py mk/layout.mk
-	$(PYTHON_EXE) layout/faglo_core.py
+	$(PYTHON_EXE) layout/faglo_core.py $@
 
 # Render the core for the documentation
 layout-png: $(LAYOUT_GDS) layout/render.py
