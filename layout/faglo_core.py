@@ -19,7 +19,7 @@ layout.dbu = 0.001
 top = layout.create_cell("faglo_core")
 
 
-# Drawing helpers
+# Draw shapes and place PCells
 
 def layer(name, purpose=0):
     return layout.layer(LAYERS[name], purpose)
@@ -74,7 +74,7 @@ def mos(kind, x, y, w, l, ng=1):
     odd stripes on a Metal2 bar across its middle ("inner"), and every finger
     on a contacted poly bar above it ("gate").
     """
-    # Devices left of the axis are mirror images of those right of it
+    # Mirror devices left of the axis
     width = 0.3 + ng * (float(l[:-1]) + 0.38)
     mirror = x < 0
     device = place(kind, x + width / 2 if mirror else x - width / 2, y, mirror, w=w, l=l, ng=ng)
@@ -83,7 +83,7 @@ def mos(kind, x, y, w, l, ng=1):
     activ = shapes(device, "Activ")[0]
     oxide = shapes(device, "ThickGateOx")[0]
 
-    # Gate bar, contacted beyond the PCell's own oxide edge
+    # Contact the gates beyond the PCell's own oxide edge
     bar = oxide.top + 0.1
     for finger in fingers:
         box("GatPoly", finger.left, finger.top, finger.right, bar + 0.4)
@@ -91,14 +91,14 @@ def mos(kind, x, y, w, l, ng=1):
     box("GatPoly", fingers[0].left, bar, fingers[-1].right, bar + 0.4)
     gate = box("Metal1", fingers[0].left, bar + 0.03, fingers[-1].right, bar + 0.37)
 
-    # Outer stripes down to a Metal1 bar
+    # Join the outer stripes below
     outer_stripes = stripes[0::2]
     for stripe in outer_stripes:
         box("Metal1", stripe.left, activ.bottom - 0.8, stripe.right, stripe.bottom)
     outer = box("Metal1", min(one.left for one in outer_stripes), activ.bottom - 0.8,
                 max(one.right for one in outer_stripes), activ.bottom - 0.5)
 
-    # Inner stripes up to a Metal2 bar
+    # Join the inner stripes on Metal2
     inner_stripes = stripes[1::2]
     middle = activ.center().y
     for stripe in inner_stripes:
@@ -121,31 +121,42 @@ def to_outer(device, tap):
     box("Metal1", x - half, tap.top - 0.1, x + half, device["outer"].bottom + 0.1)
 
 
-def centre(shape):
-    return shape.center().x, shape.center().y
+def dummy(kind, x, y, w, l, ng):
+    """Place a row-end dummy and tie its gate, outer and inner bars together
+    on a Metal1 strip at its far side."""
+    device = mos(kind, x, y, w, l, ng)
+    activ = device["activ"]
+    tie_x = activ.right + 0.45 if x > 0 else activ.left - 0.45
+    for part in ("gate", "outer"):
+        shape = device[part]
+        box("Metal1", min(shape.left, tie_x), shape.bottom, max(shape.right, tie_x), shape.top)
+    vwire("Metal1", tie_x, device["outer"].center().y, device["gate"].center().y)
+    inner = device["inner"]
+    box("Metal2", min(inner.left, tie_x), inner.bottom, max(inner.right, tie_x), inner.top)
+    via1(tie_x, inner.center().y)
+    return device
 
 
-# Floorplan
+# Set out the floorplan
 # x = 0 is the axis of symmetry. The resistor row fills 0 < y < 309.3, the
-# followers and pixels lie above it and the OTA below it. Inner buses run
+# followers and pixels lie above it and the OTA below it. Buses run
 # horizontally on Metal4 and every drop to a device terminal is on Metal3.
 VSS_X, VDD_X = -19.5, 19.5
 PAIR = (-10.5, -3.5, 3.5, 10.5)     # common-centroid rows: sig, ref, ref, sig
-SIG, REF = (PAIR[0], PAIR[3]), (PAIR[1], PAIR[2])
+ENDS = (-17.5, 17.5)                # their dummies
 
 
-# Resistor row
-# Ten 40 kohm units and a dummy at each end. Each leg's R2 centroid sits on the axis.
-UNITS = ["dummy", "r2p", "r2n", "r2p", "r2n", "r1n", "r1p", "r2n", "r2p", "r2n", "r2p", "dummy"]
+# Place the resistor row
+# Units from left to right: dummy, R2p R2n R2p R2n R1n R1p R2n R2p R2n R2p, dummy.
 LENGTH = 309.3
-centres = [-16.5 + 3.0 * index for index in range(len(UNITS))]
+centres = [-16.5 + 3.0 * index for index in range(12)]
 heads = []
 for x in centres:
     unit = place("rppd", x - 1.0, 0.0, w="2u", l=f"{LENGTH}u", b=0)
     low, high = sorted(shapes(unit, "Metal1"), key=lambda one: one.bottom)
     heads.append((low, high))
 
-# Chain the legs: top and bottom joins on Metal2 tracks
+# Chain the legs on Metal2 tracks at both ends
 TOP_TRACKS = {"vss": 310.4, "n1": 311.3, "n3": 311.3, "p1": 312.2, "p3": 312.2}
 BOTTOM_TRACKS = {"vss": -1.2, "n": -2.1, "p": -2.1, "n2": -3.0, "p2": -3.9}
 top_nets = {0: "vss", 11: "vss", 4: "n1", 2: "n1", 7: "n3", 9: "n3", 8: "p1", 10: "p1", 3: "p3", 1: "p3"}
@@ -170,22 +181,22 @@ p_track = hwire("Metal2", centres[6], 6.0, BOTTOM_TRACKS["p"])
 pin("Metal2", n_track, "n")
 pin("Metal2", p_track, "p")
 
-# Leg inputs up to the follower rows
+# Bring the leg inputs up to the followers
 IN_Y = 313.4
 for index in (5, 6):
     vwire("Metal1", centres[index], heads[index][1].center().y, IN_Y)
     stack(centres[index], IN_Y, "Metal1", "Metal3")
 
-# Feedback and midscale ends down to Metal4
+# Bring the feedback and midscale ends down to Metal4
 END_Y = -4.9
 for index in (9, 1):
     vwire("Metal1", centres[index], heads[index][0].center().y, END_Y)
     stack(centres[index], END_Y, "Metal1", "Metal4")
 
 
-# Lead capacitors
-# Matched units side by side in the same orientation. Top plates (n, p) leave
-# upwards on TopMetal1, bottom plates (fb, vmid) through a Metal5 tab.
+# Place the lead capacitors side by side in the same orientation
+# Top plates (n, p) leave upwards on TopMetal1, bottom plates (fb, vmid)
+# through a Metal5 tab.
 CAP_Y, CAP_TOP = -17.0, -8.5
 place("cmim", -10.5, CAP_Y, w="8.5u", l="8.5u")   # xleadn, n to fb
 place("cmim", 2.0, CAP_Y, w="8.5u", l="8.5u")     # xleadp, p to vmid
@@ -206,65 +217,69 @@ pin("Metal4", fb, "fb")
 pin("Metal4", vmid, "vmid")
 
 
-# Power trunks
-vss_trunk = vwire("Metal3", VSS_X, -39.5, 365.5, 1.0)
-vdd_trunk = vwire("Metal3", VDD_X, -53.65, 363.2, 1.0)
+# Run the power trunks
+vss_trunk = vwire("Metal3", VSS_X, -39.5, 366.0, 1.0)
+vdd_trunk = vwire("Metal3", VDD_X, -53.65, 363.7, 1.0)
 pin("Metal3", vss_trunk, "vss")
 pin("Metal3", vdd_trunk, "vdd")
 
 
-# Column sinks (M3 of each column)
-tap = tie("ptap1", -3.0, 315.0, 33.0)
-box("Metal1", VSS_X - 0.35, tap.bottom, tap.left, tap.top)
+# Place the column sinks (M3 of each column)
+tap = tie("ptap1", 0.0, 315.0, 41.0)
 stack(VSS_X, tap.center().y, "Metal1", "Metal3")
 sinks = [mos("nmosHV", x, 317.4, "8u", "2u", 2) for x in PAIR]
-box("Metal1", sinks[0]["outer"].left, sinks[0]["outer"].bottom, sinks[-1]["outer"].right, sinks[0]["outer"].top)
-for device in sinks:
+ends = [dummy("nmosHV", x, 317.4, "8u", "2u", 2) for x in ENDS]
+box("Metal1", ends[0]["outer"].left, ends[0]["outer"].bottom, ends[-1]["outer"].right, ends[0]["outer"].top)
+for device in sinks + ends:
     to_outer(device, tap)
 vbn = box("Metal1", sinks[0]["gate"].left, sinks[0]["gate"].bottom, sinks[-1]["gate"].right, sinks[0]["gate"].top)
 pin("Metal1", vbn, "vbn")
 
-# Column followers (M2 of each column)
+# Place the column followers (M2 of each column)
 followers = [mos("nmosHV", x, 326.0, "10u", "1u", 2) for x in PAIR]
-box("Metal2", followers[0]["inner"].left, followers[0]["inner"].bottom, VDD_X, followers[0]["inner"].top)
+ends = [dummy("nmosHV", x, 326.0, "10u", "1u", 2) for x in ENDS]
+box("Metal2", ends[0]["inner"].left, ends[0]["inner"].bottom, VDD_X, ends[0]["inner"].top)
 stack(VDD_X, followers[0]["inner"].center().y, "Metal2", "Metal3")
 
-# Column sources (M1 of each column) in one n-well on vdd
+# Place the column sources (M1 of each column) in one n-well on vdd
 sources = [mos("pmosHV", x, 338.4, "4u", "2u", 2) for x in PAIR]
-for device in sources:
+ends = [dummy("pmosHV", x, 338.4, "4u", "2u", 2) for x in ENDS]
+for device in sources + ends:
     to_outer(device, tie("ntap1", device["outer"].center().x, 336.2, 2.0))
-box("Metal1", sources[0]["outer"].left, sources[0]["outer"].bottom, VDD_X, sources[0]["outer"].top)
+box("Metal1", ends[0]["outer"].left, ends[0]["outer"].bottom, ends[-1]["outer"].right, ends[0]["outer"].top)
 stack(VDD_X, sources[0]["outer"].center().y, "Metal1", "Metal3")
 vbp = box("Metal1", sources[0]["gate"].left, sources[0]["gate"].bottom, sources[-1]["gate"].right, sources[0]["gate"].top)
 pin("Metal1", vbp, "vbp")
-box("NWell", sources[0]["activ"].left - 0.62, 335.58, sources[-1]["activ"].right + 0.62, sources[0]["activ"].top + 0.62)
+box("NWell", ends[0]["activ"].left - 0.62, 335.58, ends[-1]["activ"].right + 0.62, ends[0]["activ"].top + 0.62)
 
-# Pixel followers (M3 of each pixel), each half in its own n-well on its source
+# Place the pixel followers (M3 of each pixel), each half in an n-well on its source
+# The dummies and their wells sit on vss.
 followers_px = [mos("pmosHV", x, 346.0, "10u", "0.5u", 2) for x in PAIR]
-for device in followers_px:
+ends = [dummy("pmosHV", x, 346.0, "10u", "0.5u", 2) for x in ENDS]
+for device in followers_px + ends:
     to_outer(device, tie("ntap1", device["outer"].center().x, 343.8, 1.5))
     box("NWell", device["activ"].left - 0.62, 343.18, device["activ"].right + 0.62, device["activ"].top + 0.62)
-box("Metal2", VSS_X, followers_px[0]["inner"].bottom, followers_px[-1]["inner"].right, followers_px[0]["inner"].top)
+box("Metal2", VSS_X, ends[0]["inner"].bottom, ends[-1]["inner"].right, ends[0]["inner"].top)
 stack(VSS_X, followers_px[0]["inner"].center().y, "Metal2", "Metal3")
 
 
-# Pixels, signal on the left and its mirror image on the right
+# Place the pixels, signal on the left and its mirror image on the right
 pixels = {}
 for side, sign in (("sig", -1), ("ref", 1)):
-    upper = mos("nmosHV", sign * 9.0, 356.0, "4u", "2u")       # M1, vdd to x
-    lower = mos("nmosHV", sign * 4.0, 356.0, "4u", "2u")       # M2, x to pd
-    select = mos("pmosHV", sign * 15.5, 356.0, "10u", "0.5u", 2)  # M4, s to col
-    to_outer(select, tie("ntap1", select["outer"].center().x, 353.8, 1.5))
-    box("NWell", select["activ"].left - 0.62, 353.18, select["activ"].right + 0.62, select["activ"].top + 0.62)
+    upper = mos("nmosHV", sign * 9.0, 356.5, "4u", "2u")       # M1, vdd to x
+    lower = mos("nmosHV", sign * 4.0, 356.5, "4u", "2u")       # M2, x to pd
+    select = mos("pmosHV", sign * 15.5, 356.5, "10u", "0.5u", 2)  # M4, s to col
+    to_outer(select, tie("ntap1", select["outer"].center().x, 354.3, 1.5))
+    box("NWell", select["activ"].left - 0.62, 353.68, select["activ"].right + 0.62, select["activ"].top + 0.62)
 
-    # Diode M1: gate to its drain
+    # Tie the M1 gate to its drain
     drain_x = upper["inner"].center().x
     box("Metal1", min(upper["gate"].left, drain_x - 0.2), upper["gate"].bottom,
         max(upper["gate"].right, drain_x + 0.2), upper["gate"].top)
     box("Metal2", drain_x - 0.2, upper["inner"].center().y, drain_x + 0.2, upper["gate"].center().y)
     via1(drain_x, upper["gate"].center().y)
 
-    # Node x: M1 source, M2 gate and drain, through the gap between them
+    # Join node x (M1 source, M2 gate and drain) in the gap between them
     gap_x = sign * 6.5
     box("Metal1", upper["outer"].left if sign < 0 else gap_x - 0.2, upper["outer"].bottom,
         gap_x + 0.2 if sign < 0 else upper["outer"].right, upper["outer"].top)
@@ -274,16 +289,17 @@ for side, sign in (("sig", -1), ("ref", 1)):
     via1(gap_x, lower["inner"].center().y)
     pixels[side] = {"upper": upper, "lower": lower, "select": select}
 
-# Substrate ties above the pixels
-tap = tie("ptap1", 0.0, 365.0, 24.0)
+# Tie the substrate above the pixels
+tap = tie("ptap1", 0.0, 365.5, 24.0)
 box("Metal1", VSS_X - 0.35, tap.bottom, tap.left, tap.top)
 stack(VSS_X, tap.center().y, "Metal1", "Metal3")
 
 
-# Follower buses
-def bus(y, drops, label=None):
-    """Run a Metal4 bus at y and drop to each (x, y, layer) terminal on Metal3."""
-    xs = [x for x, _, _ in drops]
+# Connect the follower rows
+def bus(y, drops, label=None, reach=()):
+    """Run a Metal4 bus at y, at least across reach, and drop to each
+    (x, y, layer) terminal on Metal3."""
+    xs = [x for x, _, _ in drops] + list(reach)
     wire = hwire("Metal4", min(xs), max(xs), y)
     for x, terminal_y, terminal_layer in drops:
         if terminal_layer != "Metal3":
@@ -295,17 +311,19 @@ def bus(y, drops, label=None):
     return wire
 
 
-def drops(devices, part, layer_name, offset=0.0):
-    return [(device[part].center().x + offset, device[part].center().y, layer_name) for device in devices]
+def drops(devices, part, layer_name):
+    return [(device[part].center().x, device[part].center().y, layer_name) for device in devices]
 
 
+# Every reference bus spans the whole row like its signal bus, so both carry
+# the same wiring.
 sig, ref = [sinks[0], sinks[3]], [sinks[1], sinks[2]]
 fsig, fref = [followers[0], followers[3]], [followers[1], followers[2]]
 ssig, sref = [sources[0], sources[3]], [sources[1], sources[2]]
 psig, pref = [followers_px[0], followers_px[3]], [followers_px[1], followers_px[2]]
 
 bus(323.3, drops(sig, "inner", "Metal2") + drops(fsig, "outer", "Metal1") + [(centres[5], IN_Y, "Metal3")], "in_sig")
-bus(324.2, drops(ref, "inner", "Metal2") + drops(fref, "outer", "Metal1") + [(centres[6], IN_Y, "Metal3")], "in_ref")
+bus(324.2, drops(ref, "inner", "Metal2") + drops(fref, "outer", "Metal1") + [(centres[6], IN_Y, "Metal3")], "in_ref", PAIR)
 
 for side, sign, members, followers_side, label, y in (("sig", -1, ssig, fsig, "col_sig", 333.0),
                                                       ("ref", 1, sref, fref, "col_ref", 333.9)):
@@ -313,36 +331,37 @@ for side, sign, members, followers_side, label, y in (("sig", -1, ssig, fsig, "c
     box("Metal1", min(select["outer"].left, sign * 17.5), select["outer"].bottom,
         max(select["outer"].right, sign * 17.5), select["outer"].top)
     bus(y, drops(followers_side, "gate", "Metal1") + drops(members, "inner", "Metal2")
-        + [(sign * 17.5, select["outer"].center().y, "Metal1")], label)
+        + [(sign * 17.5, select["outer"].center().y, "Metal1")], label, PAIR)
 
 for side, members, y in (("sig", psig, 342.3), ("ref", pref, 343.1)):
     select = pixels[side]["select"]
-    bus(y, drops(members, "outer", "Metal1") + drops([select], "inner", "Metal2"))
+    bus(y, drops(members, "outer", "Metal1") + drops([select], "inner", "Metal2"), reach=PAIR)
 
 for side, members, label, y in (("sig", psig, "pd_sig", 353.2), ("ref", pref, "pd_ref", 354.1)):
     lower = pixels[side]["lower"]
     axis_x = 1.5 if lower["outer"].center().x > 0 else -1.5
     box("Metal1", min(axis_x - 0.35, lower["outer"].left), lower["outer"].bottom,
         max(axis_x + 0.35, lower["outer"].right), lower["outer"].top)
-    bus(y, drops(members, "gate", "Metal1") + [(axis_x, lower["outer"].center().y, "Metal1")], label)
+    bus(y, drops(members, "gate", "Metal1") + [(axis_x, lower["outer"].center().y, "Metal1")], label, PAIR)
 
-bus(363.2, [(pixels[side]["upper"]["gate"].center().x, pixels[side]["upper"]["gate"].center().y, "Metal1")
-                      for side in ("sig", "ref")] + [(VDD_X, 363.2, "Metal3")])
-bus(364.1, [(pixels[side]["select"]["gate"].center().x, pixels[side]["select"]["gate"].center().y, "Metal1")
+bus(363.7, [(pixels[side]["upper"]["gate"].center().x, pixels[side]["upper"]["gate"].center().y, "Metal1")
+                      for side in ("sig", "ref")] + [(VDD_X, 363.7, "Metal3")])
+bus(364.6, [(pixels[side]["select"]["gate"].center().x, pixels[side]["select"]["gate"].center().y, "Metal1")
                       for side in ("sig", "ref")], "sel_n")
 
 
-# OTA input pair, common centroid in one n-well on the tail
+# Place the OTA input pair, common centroid in one n-well on the tail
 pair = [mos("pmosHV", x, -26.5, "10u", "0.8u", 2) for x in (-7.5, -2.5, 2.5, 7.5)]
+ends = [dummy("pmosHV", x, -26.5, "10u", "0.8u", 2) for x in (-12.5, 12.5)]
 inn, inp = [pair[0], pair[3]], [pair[1], pair[2]]
-for device in pair:
+for device in pair + ends:
     to_outer(device, tie("ntap1", device["outer"].center().x, -28.7, 1.5))
-tail_line = box("Metal1", pair[0]["outer"].left, pair[0]["outer"].bottom, pair[-1]["outer"].right, pair[0]["outer"].top)
-box("NWell", pair[0]["activ"].left - 0.62, -29.32, pair[-1]["activ"].right + 0.62, pair[0]["activ"].top + 0.62)
+tail_line = box("Metal1", ends[0]["outer"].left, ends[0]["outer"].bottom, ends[-1]["outer"].right, ends[0]["outer"].top)
+box("NWell", ends[0]["activ"].left - 0.62, -29.32, ends[-1]["activ"].right + 0.62, ends[0]["activ"].top + 0.62)
 bus(-19.0, drops(inn, "gate", "Metal1") + [(-6.0, -6.55, "Metal3")])
 bus(-19.9, drops(inp, "gate", "Metal1") + [(6.0, -6.55, "Metal3")])
 
-# Mirror load and second stage driver
+# Place the mirror load and the second stage driver
 mirror = mos("nmosHV", -3.5, -37.8, "4u", "4u")
 load = mos("nmosHV", 3.5, -37.8, "4u", "4u")
 drive = mos("nmosHV", 12.0, -37.8, "10u", "2u", 2)
@@ -358,7 +377,7 @@ box("Metal1", min(mirror["gate"].left, drain_x - 0.2), mirror["gate"].bottom,
 box("Metal2", drain_x - 0.2, mirror["inner"].center().y, drain_x + 0.2, mirror["gate"].center().y)
 via1(drain_x, mirror["gate"].center().y)
 
-# Null resistor beside the resistor row, x at its foot and z at its head
+# Place the null resistor beside the resistor row, x at its foot and z at its head
 NULL_X = 25.5
 null = place("rppd", NULL_X - 1.0, -30.0, w="2u", l="150u", b=0)
 foot, head = sorted(shapes(null, "Metal1"), key=lambda one: one.bottom)
@@ -367,12 +386,11 @@ box("Metal1", NULL_X - 0.35, -30.9, NULL_X + 0.35, foot.top)
 bus(-30.9, drops(inp, "inner", "Metal2") + drops([load], "inner", "Metal2")
     + drops([drive], "gate", "Metal1") + [(NULL_X, -30.9, "Metal1")])
 
-# Bias diode, tail and second stage source in one n-well on vdd
+# Place the bias diode, tail and second stage source in one n-well on vdd
 bias = mos("pmosHV", -17.0, -53.0, "20u", "2u", 2)
 tail = mos("pmosHV", -7.5, -53.0, "40u", "2u", 4)
 source = mos("pmosHV", 10.5, -53.0, "100u", "2u", 10)
-pmos = (bias, tail, source)
-for device in pmos:
+for device in (bias, tail, source):
     to_outer(device, tie("ntap1", device["outer"].center().x, -55.2, 2.0))
 box("Metal1", bias["outer"].left, bias["outer"].bottom, source["outer"].right, bias["outer"].top)
 stack(VDD_X, bias["outer"].center().y, "Metal1", "Metal3")
@@ -382,13 +400,13 @@ pin("Metal1", ib, "ib")
 box("Metal2", -17.2, bias["inner"].center().y, -16.8, bias["gate"].center().y)
 via1(-17.0, bias["gate"].center().y)
 
-# Tail up to the input pair's sources and well
+# Bring the tail up to the input pair's sources and well
 tail_x = tail["inner"].right - 0.25
 stack(tail_x, tail["inner"].center().y, "Metal2", "Metal3")
 vwire("Metal3", tail_x, tail["inner"].center().y, tail_line.center().y)
 stack(tail_x, tail_line.center().y, "Metal1", "Metal3")
 
-# Miller capacitor under the second stage, z back up to the null resistor
+# Place the Miller capacitor under the second stage, z back up to the null resistor
 miller = place("cmim", 5.0, -72.5, w="15u", l="15u")
 plate = shapes(miller, "TopMetal1")[0]
 box("TopMetal1", plate.right - 2.0, -66.0, 29.3, -64.0)
@@ -397,7 +415,7 @@ box("Metal1", head.left, head.bottom, 28.85, head.top)
 stack(28.5, head.center().y, "Metal1", "Metal3")
 vwire("Metal3", 28.5, -65.0, head.center().y)
 
-# Output from the driver through the source's drain to the Miller bottom plate
+# Join the output from the driver through the source's drain to the Miller plate
 out_x = drive["inner"].center().x
 stack(out_x, drive["inner"].center().y, "Metal2", "Metal3")
 stack(out_x, source["inner"].center().y, "Metal2", "Metal3")
@@ -406,10 +424,11 @@ out = vwire("Metal3", out_x, drive["inner"].center().y, -58.0)
 pin("Metal3", out, "out")
 
 
-# Thick oxide over every transistor row
-box("ThickGateOx", -23.0, 314.4, 23.0, 367.0)
+# Cover every transistor row with thick oxide
+box("ThickGateOx", -23.0, 314.4, 23.0, 367.5)
 box("ThickGateOx", -23.0, -56.5, 23.5, -18.2)
 
+# Write the GDS
 output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/faglo_core.gds"
 os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
 layout.write(output)
