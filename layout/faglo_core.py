@@ -337,7 +337,7 @@ for side, members, y in (("sig", psig, 342.3), ("ref", pref, 343.1)):
     select = pixels[side]["select"]
     bus(y, drops(members, "outer", "Metal1") + drops([select], "inner", "Metal2"), reach=PAIR)
 
-for side, members, label, y in (("sig", psig, "pd_sig", 353.2), ("ref", pref, "pd_ref", 354.1)):
+for side, members, label, y in (("sig", psig, "pd_sig", 352.8), ("ref", pref, "pd_ref", 354.6)):
     lower = pixels[side]["lower"]
     axis_x = 1.5 if lower["outer"].center().x > 0 else -1.5
     box("Metal1", min(axis_x - 0.35, lower["outer"].left), lower["outer"].bottom,
