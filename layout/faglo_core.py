@@ -198,8 +198,8 @@ for index in (9, 1):
 # Top plates (n, p) leave upwards on TopMetal1, bottom plates (fb, vmid)
 # through a Metal5 tab.
 CAP_Y, CAP_TOP = -17.0, -8.5
-place("cmim", -10.5, CAP_Y, w="8.5u", l="8.5u")   # xleadn, n to fb
-place("cmim", 2.0, CAP_Y, w="8.5u", l="8.5u")     # xleadp, p to vmid
+place("cmim", -19.0, CAP_Y, w="17u", l="8.5u")    # xleadn, n to fb
+place("cmim", 2.0, CAP_Y, w="17u", l="8.5u")      # xleadp, p to vmid
 for net, exit_x in (("n", -6.0), ("p", 6.0)):
     box("TopMetal1", exit_x - 1.0, CAP_TOP - 1.5, exit_x + 1.0, -5.73)
     stack(exit_x, -6.55, "Metal3", "TopMetal1")
@@ -207,10 +207,10 @@ for net, exit_x in (("n", -6.0), ("p", 6.0)):
     stack(exit_x, BOTTOM_TRACKS[net], "Metal2", "Metal3")
 
 FB_Y, VMID_Y = -4.9, -5.75
-fb = hwire("Metal4", centres[9], -10.7, FB_Y)
+fb = hwire("Metal4", centres[9], -1.6, FB_Y)
 vwire("Metal4", centres[1], END_Y, VMID_Y)
-vmid = hwire("Metal4", centres[1], 10.7, VMID_Y)
-for x, y in ((-10.7, FB_Y), (10.7, VMID_Y)):
+vmid = hwire("Metal4", centres[1], 1.6, VMID_Y)
+for x, y in ((-1.6, FB_Y), (1.6, VMID_Y)):
     box("Metal5", x - 0.4, CAP_TOP + 0.5, x + 0.4, y + 0.4)
     stack(x, y, "Metal4", "Metal5")
 pin("Metal4", fb, "fb")

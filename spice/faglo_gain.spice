@@ -20,11 +20,13 @@ xr2p3 p2 p3 vss rppd w=2u l=309.3u
 xr2p4 p3 vmid vss rppd w=2u l=309.3u
 
 * Lead capacitors across R2
-* About 110 fF, not the 18 fF of R1 C/R2 for one lumped unit, because R2
-* is a distributed line and n also carries the OTA's gate capacitance. The
-* value is set at tt, where n/fb then stays within 1 degree of phase to 5 MHz.
-xleadn n fb cap_cmim w=8.5u l=8.5u
-xleadp p vmid cap_cmim w=8.5u l=8.5u
+* About 110 fF cancels the pole of the resistors' own substrate capacitance
+* (R2 is a distributed line and n also carries the OTA's gate capacitance).
+* They are twice that, about 220 fF, so that R2 and the capacitor also place
+* a closed-loop pole near 4.5 MHz. It holds the output noise to 10 MHz under
+* 1.2 mV rms while the bandwidth at 100 nA stays above 2 MHz.
+xleadn n fb cap_cmim w=17u l=8.5u
+xleadp p vmid cap_cmim w=17u l=8.5u
 
 xota n p out ib vdd vss faglo_ota
 
