@@ -78,3 +78,27 @@ dashed argument before ``--`` as its own. Without ``--x-initial-edge`` a reset h
 zero never reached the flip-flops, so the trim word read 000000 until the first clock edge. The
 make rule links the wrapper as ``.v``, passes Verilator options after ``--`` and sets
 ``--x-initial-edge``.
+
+Thick-oxide well enclosure around the well ties
+-----------------------------------------------
+
+The first drawn core had 17 NW.e1 errors. The ``ntap1`` PCell draws only 0.24 um of n-well
+around itself, while a tie under thick oxide needs 0.62 um. Each row's n-well is now drawn
+0.62 um past its ties.
+
+Notches between via pads
+------------------------
+
+DRC found metal notches in the first drawn core: M1.b at the foot of the null resistor, where a
+0.4 um strap met a 0.7 um via pad, M3.b between stacked via pads at the OTA gate drops, and M4.b
+where the ``fb`` and ``vmid`` via pads stood 0.19 um apart. The strap and the drops are now as
+wide as the pads, and the ``vmid`` bus was moved down.
+
+Feedback and midscale buses joined
+----------------------------------
+
+When the lead capacitors were widened to 17 um, the ``fb`` bus was first extended to a tab at
+the outer edge of its capacitor. It then crossed the Metal4 riser that brings the ``vmid`` end of
+the reference leg down to its bus, and LVS reported the ports ``vmid`` and ``fb`` shorted. Both
+bottom-plate tabs now sit at the inner edges of the two capacitors, so neither bus crosses the
+other leg's riser.
