@@ -19,8 +19,10 @@ cases C1 and C2. No limit of the specification was eased for any of them.
      - The substrate capacitance of the rppd units (about 71 fF each) puts a pole near 12 to
        14 MHz in the feedback factor. At ff_cold the phase margin falls from 65 to about 45 degrees.
      - serious
-     - MIM lead capacitors of about 110 fF across both R2, matched in the two legs.
-     - ``loop`` bench at every corner (row stability)
+     - MIM lead capacitors across both R2, matched in the two legs. About 110 fF cancels the
+       pole; they are about 220 fF so that they also place a closed-loop pole near 4.5 MHz.
+     - ``loop`` bench at every corner on the extracted core (row stability in both
+       configurations)
    * - R2
      - A falling-edge strobe fires the StrongARM only every second cycle, so decisions 2, 4 and 6
        read stale results and a needed code of 40 ends at 48.
@@ -90,3 +92,97 @@ cases C1 and C2. No limit of the specification was eased for any of them.
      - The calibration contract requires equal, settled currents in both pixels from before
        ``rst_n`` rises until ``cal_done`` rises. The README states it; the datasheet will too.
      - No bench can catch a broken contract, so it is a written requirement of use
+
+Review of the landed channel
+----------------------------
+
+The first landing was read against the plan (its netlists, the ``channel`` waveform at tt, a
+clean-clone CI run and runs across light levels and crossed corners). Each case below was shown
+with a failing case, and the fix went into the drawn-core work. The rows L2 to L6 are the
+repairs asked at the same reading. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The sign-off run took 285 CPU minutes (42.8 minutes on 8 cores), 251 of them in the 80
+       ``offset`` samples. The DAC and its reference held about 535 of the channel's 710 MOS
+       devices as separate unit stacks.
+     - serious
+     - W1_FIX
+     - The CPU time of each bench, recorded with every clean-clone CI run
+   * - W2
+     - Once the core is drawn, every row simulates its extraction, so a fault patched into the
+       gain stage's schematic alone moves no figure and fails only LVS.
+     - serious
+     - The circuit fault (the feedback leg's lead capacitor left out) patches the schematic and
+       the layout script together and rebuilds the GDS in its build line. The layout fault (a
+       misplaced via joining ``in_ref`` to ``in_sig``) patches the layout script alone.
+     - ``[[fault]]`` entries of ``signoff/core.toml``: the lead capacitor fault gives 44.6 to
+       52.8 degrees on the extracted core, and the via fails LVS
+   * - W5
+     - The passives' corners cannot be set with ``signoff sim --at``, and crossed corners added
+       to a configuration in ``signoff/`` would put every row into CI.
+     - moderate
+     - The passive crossings (``ss_bcs``, ``ff_wcs``) are corners of ``mk/crossings.toml``,
+       which includes the channel configuration. Supply and temperature cross with ``--at`` on
+       the locked ``ss_cold`` and ``ff_cold`` corners.
+     - ``make crossings``, recorded in ``doc/records/crossings.txt``
+   * - W6
+     - CI ran only the channel configuration, which never runs LVS, so it could stay green on a
+       core that fails LVS.
+     - moderate
+     - ``.ci/run`` runs ``signoff run`` whole on every configuration in ``signoff/`` and fails
+       if any fails.
+     - ``.ci/run``
+   * - W8
+     - Magic adds each rppd body again as a floating net, which in a probe layout moved the
+       phase margin at ff_cold by about 10 degrees.
+     - serious
+     - Each extracted figure was compared with the schematic and the cause of each move was
+       found by taking the extracted netlist apart. In the drawn core each floating body couples
+       about 73 fF to ``vss`` but only about 0.08 fF to its own ends, so the artifact moves the
+       phase margin by 0.05 degrees. Wiring moves it by about 3 degrees. Magic's extraction is
+       used as it is.
+     - ``loop``, ``ac`` and ``noise`` on the extracted core, with the schematic figures beside
+       them in the README
+   * - L2
+     - The power bench's comment called ``trtol=1`` a looser truncation check. It is tighter
+       (the default is 7).
+     - minor
+     - The comment and the design note were corrected.
+     - Reading of ``benches/power.sp``
+   * - L3
+     - The level-shifter summary behind ``make level-up-check`` was a 60-line awk program with no
+       tests.
+     - minor
+     - The summary is ``scripts/level_up_summary.py``, with tests of a known answer, the worst
+       margin in both orders, and missing, garbled and stopped runs.
+     - ``tests/test_level_up_summary.py`` in ``tests/run.sh``
+   * - L4
+     - The block runner repeated the corner table of the locked limits.
+     - minor
+     - ``scripts/run_block.sh`` reads its corners from the configuration, and each crossed
+       corner is defined once, beside the target that uses it.
+     - ``tests/test_corners.py`` in ``tests/run.sh``
+   * - L5
+     - The README said that ``busy`` rises two clock edges after ``rst_n``. The ``channel``
+       waveform at tt shows the third rising edge (3.5 and 4.5 us synchronise, 5.5 us raises
+       ``busy``, the first strobe is at 6.0 us).
+     - minor
+     - The README's Calibration section was corrected.
+     - Reading of the ``channel`` waveform at tt
+   * - L6
+     - The noise stretch limit of 1.2 mV was missed by up to 2.7 % (1.233 mV at ss_hot), while the
+       bandwidth had 45 % over its own stretch limit.
+     - minor
+     - The lead capacitors were doubled to about 220 fF, which places a closed-loop pole near
+       4.5 MHz. On the extracted core the noise is at most 1.061 mV and the bandwidth at least
+       2.11 MHz over the four corners.
+     - ``noise`` and ``ac`` at every corner (rows noise_stretch, bandwidth_stretch)
