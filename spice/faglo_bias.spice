@@ -18,38 +18,7 @@ XMN2 ib ibias vss vss sg13_hv_nmos w=5u l=2u
 * DAC unit reference
 * 1 uA into 32 diode-connected unit stacks gives 31 nA a unit at the gate voltage vbu.
 XMP2 vbu vbp vdd vdd sg13_hv_pmos w=2u l=2u
-XU0 vbu vbu vss faglo_dac_unit
-XU1 vbu vbu vss faglo_dac_unit
-XU2 vbu vbu vss faglo_dac_unit
-XU3 vbu vbu vss faglo_dac_unit
-XU4 vbu vbu vss faglo_dac_unit
-XU5 vbu vbu vss faglo_dac_unit
-XU6 vbu vbu vss faglo_dac_unit
-XU7 vbu vbu vss faglo_dac_unit
-XU8 vbu vbu vss faglo_dac_unit
-XU9 vbu vbu vss faglo_dac_unit
-XU10 vbu vbu vss faglo_dac_unit
-XU11 vbu vbu vss faglo_dac_unit
-XU12 vbu vbu vss faglo_dac_unit
-XU13 vbu vbu vss faglo_dac_unit
-XU14 vbu vbu vss faglo_dac_unit
-XU15 vbu vbu vss faglo_dac_unit
-XU16 vbu vbu vss faglo_dac_unit
-XU17 vbu vbu vss faglo_dac_unit
-XU18 vbu vbu vss faglo_dac_unit
-XU19 vbu vbu vss faglo_dac_unit
-XU20 vbu vbu vss faglo_dac_unit
-XU21 vbu vbu vss faglo_dac_unit
-XU22 vbu vbu vss faglo_dac_unit
-XU23 vbu vbu vss faglo_dac_unit
-XU24 vbu vbu vss faglo_dac_unit
-XU25 vbu vbu vss faglo_dac_unit
-XU26 vbu vbu vss faglo_dac_unit
-XU27 vbu vbu vss faglo_dac_unit
-XU28 vbu vbu vss faglo_dac_unit
-XU29 vbu vbu vss faglo_dac_unit
-XU30 vbu vbu vss faglo_dac_unit
-XU31 vbu vbu vss faglo_dac_unit
+XU vbu vbu vss faglo_dac_unit fingers=32
 
 * Wire to the DAC
 XC1 vbu vss cparasitic c=20f

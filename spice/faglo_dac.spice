@@ -21,114 +21,18 @@ XS1D d1 trimb1 vdd vss sg13_hv_nmos w=1u l=0.6u
 XS0P d0 trim0 p vss sg13_hv_nmos w=1u l=0.6u
 XS0D d0 trimb0 vdd vss sg13_hv_nmos w=1u l=0.6u
 
-* Bit 5, 32 units
-XB5U0 d5 vbu vss faglo_dac_unit
-XB5U1 d5 vbu vss faglo_dac_unit
-XB5U2 d5 vbu vss faglo_dac_unit
-XB5U3 d5 vbu vss faglo_dac_unit
-XB5U4 d5 vbu vss faglo_dac_unit
-XB5U5 d5 vbu vss faglo_dac_unit
-XB5U6 d5 vbu vss faglo_dac_unit
-XB5U7 d5 vbu vss faglo_dac_unit
-XB5U8 d5 vbu vss faglo_dac_unit
-XB5U9 d5 vbu vss faglo_dac_unit
-XB5U10 d5 vbu vss faglo_dac_unit
-XB5U11 d5 vbu vss faglo_dac_unit
-XB5U12 d5 vbu vss faglo_dac_unit
-XB5U13 d5 vbu vss faglo_dac_unit
-XB5U14 d5 vbu vss faglo_dac_unit
-XB5U15 d5 vbu vss faglo_dac_unit
-XB5U16 d5 vbu vss faglo_dac_unit
-XB5U17 d5 vbu vss faglo_dac_unit
-XB5U18 d5 vbu vss faglo_dac_unit
-XB5U19 d5 vbu vss faglo_dac_unit
-XB5U20 d5 vbu vss faglo_dac_unit
-XB5U21 d5 vbu vss faglo_dac_unit
-XB5U22 d5 vbu vss faglo_dac_unit
-XB5U23 d5 vbu vss faglo_dac_unit
-XB5U24 d5 vbu vss faglo_dac_unit
-XB5U25 d5 vbu vss faglo_dac_unit
-XB5U26 d5 vbu vss faglo_dac_unit
-XB5U27 d5 vbu vss faglo_dac_unit
-XB5U28 d5 vbu vss faglo_dac_unit
-XB5U29 d5 vbu vss faglo_dac_unit
-XB5U30 d5 vbu vss faglo_dac_unit
-XB5U31 d5 vbu vss faglo_dac_unit
-
-* Bit 4, 16 units
-XB4U0 d4 vbu vss faglo_dac_unit
-XB4U1 d4 vbu vss faglo_dac_unit
-XB4U2 d4 vbu vss faglo_dac_unit
-XB4U3 d4 vbu vss faglo_dac_unit
-XB4U4 d4 vbu vss faglo_dac_unit
-XB4U5 d4 vbu vss faglo_dac_unit
-XB4U6 d4 vbu vss faglo_dac_unit
-XB4U7 d4 vbu vss faglo_dac_unit
-XB4U8 d4 vbu vss faglo_dac_unit
-XB4U9 d4 vbu vss faglo_dac_unit
-XB4U10 d4 vbu vss faglo_dac_unit
-XB4U11 d4 vbu vss faglo_dac_unit
-XB4U12 d4 vbu vss faglo_dac_unit
-XB4U13 d4 vbu vss faglo_dac_unit
-XB4U14 d4 vbu vss faglo_dac_unit
-XB4U15 d4 vbu vss faglo_dac_unit
-
-* Bit 3, 8 units
-XB3U0 d3 vbu vss faglo_dac_unit
-XB3U1 d3 vbu vss faglo_dac_unit
-XB3U2 d3 vbu vss faglo_dac_unit
-XB3U3 d3 vbu vss faglo_dac_unit
-XB3U4 d3 vbu vss faglo_dac_unit
-XB3U5 d3 vbu vss faglo_dac_unit
-XB3U6 d3 vbu vss faglo_dac_unit
-XB3U7 d3 vbu vss faglo_dac_unit
-
-* Bit 2, 4 units
-XB2U0 d2 vbu vss faglo_dac_unit
-XB2U1 d2 vbu vss faglo_dac_unit
-XB2U2 d2 vbu vss faglo_dac_unit
-XB2U3 d2 vbu vss faglo_dac_unit
-
-* Bit 1, 2 units
-XB1U0 d1 vbu vss faglo_dac_unit
-XB1U1 d1 vbu vss faglo_dac_unit
-
-* Bit 0, 1 unit
-XB0U0 d0 vbu vss faglo_dac_unit
+* Binary bits
+* Each bit is one stack of 2^k unit fingers. The bits must draw apart, but the units of one bit
+* need not, and one instance draws the mismatch of its units taken together.
+XB5 d5 vbu vss faglo_dac_unit fingers=32
+XB4 d4 vbu vss faglo_dac_unit fingers=16
+XB3 d3 vbu vss faglo_dac_unit fingers=8
+XB2 d2 vbu vss faglo_dac_unit fingers=4
+XB1 d1 vbu vss faglo_dac_unit fingers=2
+XB0 d0 vbu vss faglo_dac_unit
 
 * Centring sink on n, 32 units
-XCU0 n vbu vss faglo_dac_unit
-XCU1 n vbu vss faglo_dac_unit
-XCU2 n vbu vss faglo_dac_unit
-XCU3 n vbu vss faglo_dac_unit
-XCU4 n vbu vss faglo_dac_unit
-XCU5 n vbu vss faglo_dac_unit
-XCU6 n vbu vss faglo_dac_unit
-XCU7 n vbu vss faglo_dac_unit
-XCU8 n vbu vss faglo_dac_unit
-XCU9 n vbu vss faglo_dac_unit
-XCU10 n vbu vss faglo_dac_unit
-XCU11 n vbu vss faglo_dac_unit
-XCU12 n vbu vss faglo_dac_unit
-XCU13 n vbu vss faglo_dac_unit
-XCU14 n vbu vss faglo_dac_unit
-XCU15 n vbu vss faglo_dac_unit
-XCU16 n vbu vss faglo_dac_unit
-XCU17 n vbu vss faglo_dac_unit
-XCU18 n vbu vss faglo_dac_unit
-XCU19 n vbu vss faglo_dac_unit
-XCU20 n vbu vss faglo_dac_unit
-XCU21 n vbu vss faglo_dac_unit
-XCU22 n vbu vss faglo_dac_unit
-XCU23 n vbu vss faglo_dac_unit
-XCU24 n vbu vss faglo_dac_unit
-XCU25 n vbu vss faglo_dac_unit
-XCU26 n vbu vss faglo_dac_unit
-XCU27 n vbu vss faglo_dac_unit
-XCU28 n vbu vss faglo_dac_unit
-XCU29 n vbu vss faglo_dac_unit
-XCU30 n vbu vss faglo_dac_unit
-XCU31 n vbu vss faglo_dac_unit
+XC n vbu vss faglo_dac_unit fingers=32
 
 * Rounding sink on n while calibrating
 * Two unit stacks in series give half a unit, so the search centres the residual within half a step.
