@@ -8,6 +8,7 @@ all: sar-cosim sar-synth
 
 include mk/sar.mk
 include mk/blocks.mk
+include mk/dac.mk
 
 # Run the main job: the channel at typical
 channel: all

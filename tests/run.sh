@@ -22,6 +22,7 @@ run() {
 run "SAR testbench (Icarus)" tests/sar/run.sh
 run "bench figures" python3 -m unittest -v tests.test_figures
 run "length review tests" python3 -m unittest -v tests.test_lengths
+run "DAC transfer summary tests" python3 -m unittest -v tests.test_dac_transfer
 run "HV length review of spice/" python3 tests/check_lengths.py spice/*.spice
 
 for name in "${missed[@]}"; do
