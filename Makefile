@@ -10,6 +10,7 @@ include mk/sar.mk
 include mk/blocks.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/dac.mk
 
 # Run the main job: the channel at typical
 channel: all
