@@ -32,7 +32,8 @@ XDAC p n t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 done doneb vbu vdd vss faglo_
 * Comparator against midscale
 XCMP out vmid strobe cmp vdd vddl vss faglo_comparator
 
-* Wire from the gain stage to the comparator
+* Wires from the gain stage to the comparator and on to the SAR
 XWO out vss cparasitic c=20f
+XWC cmp vss cparasitic c=10f
 
 .ends faglo_analog

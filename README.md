@@ -26,37 +26,52 @@ from `vddl` (1.08 to 1.32 V), over 0 to 70 C.
 
 ## Results
 
-Every figure below comes from the schematic, because no block is drawn yet. They were printed
-by `signoff run signoff/faglo.toml` in the run of `.ci/run` on a clean clone on 2026-12-19, at
-the corners of the specification (tt is 3.3 V, 1.2 V, 27 C, ss_cold and ss_hot are 3.0 V,
-1.08 V at 0 C and 70 C, ff_cold is 3.6 V, 1.32 V, 0 C). The SAR runs as Verilated RTL in
-d_cosim in `channel` and `offset`, and as kit cells at transistor level in `power`.
+The core (both pixels, both column followers and the gain stage) is drawn, and every row of the
+channel configuration simulates its extraction. The other blocks are schematics with estimated
+wire loads. The figures below were printed by `signoff run` in the run of `.ci/run` on a clean
+clone of RUN_COMMIT on RUN_DATE, at the corners of the specification (tt is 3.3 V, 1.2 V, 27 C,
+ss_cold and ss_hot are 3.0 V, 1.08 V at 0 C and 70 C, ff_cold is 3.6 V, 1.32 V, 0 C). The SAR
+runs as Verilated RTL in d_cosim in `channel` and `offset`, and as kit cells at transistor level
+in `power`.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
-|---|---|---|---|---|---|---|
-| Step after self-calibration, 400 to 800 pA | at least 60 mV | 98.6 | 88.5 | 109.8 | 91.7 | `channel` |
-| Calibration, clock cycles after reset | at most 20 | 9 | 9 | 9 | 9 | `channel` |
-| Settled step after a trim search | at least 60 mV | 98.6 | 88.5 | 109.8 | 91.7 | `step` |
-| Bandwidth at 100 nA | at least 1 MHz (2 stretch) | 3.49 | 3.38 | 2.90 | 4.09 | `ac` |
-| Output noise, 100 Hz to 10 MHz (.noise estimate) | at most 1.5 mV (1.2 stretch) | 1.22 | 1.11 | 1.23 | 1.22 | `noise` |
-| Residual offset, largest of 20 samples | at most 25 mV | 6.9 | 7.0 | 7.1 | 6.7 | `offset` |
-| Untrimmed offset, one sigma of 20 samples | reported | 21.2 | 21.0 | 20.9 | 21.4 | `offset` |
-| Gain stage phase margin | at least 60 deg | 77.9 | 83.3 | 81.1 | 73.5 | `loop` |
-| Supply power at 3.3 V, 1.2 V, 27 C | at most 0.9 mW | 0.340 | | | | `power` |
+RESULTS_TABLE
 
-The noise stretch limit of 1.2 mV is missed at three corners. At tt the shot noise of the two
-photocurrents alone gives 0.88 mV of the 1.22 mV, from an ngspice .noise breakdown by device of
-the same deck. The model row and the SAR's bench and flow rows have no figure yet.
+The schematic figures beside the extracted ones, from `signoff sim` with and without
+`--schematic` on the same commit, are these (tt, ss_cold, ss_hot, ff_cold):
+
+SCHEMATIC_TABLE
+
+The extraction lowers the bandwidth by about 2 % and the phase margin by about 1 degree, mostly
+through the wiring of the photodiode nodes and of the OTA's inner nets. Magic adds each rppd
+body again as a floating net, but in this layout that net couples only about 0.08 fF to its own
+resistor's ends, so it moves no figure by more than 0.1 %.
 
 The rows still open, and the parts not built yet, are listed with their reasons in
-`signoff/pending`.
+`signoff/pending`. The crossed corners (slow and cold at 3.6 V, fast and hot at 3.0 V, and the
+passives against the transistors) are run by `make crossings` and recorded in
+`doc/records/crossings.txt`. The DAC transfer over all 64 codes with 20 mismatch samples at tt
+and ss_cold is run by `make dac-transfer` and recorded in `doc/records/dac_transfer.txt`.
+
+## Drawn core
+
+![Drawn core](doc/faglo_core_layout.png)
+
+The core is drawn by `layout/faglo_core.py` from the PDK's PCells and measures CORE_SIZE
+(CORE_AREA um2). The ten rppd units of the gain stage lie in one row with a dummy at each end,
+interleaved so that each leg's R1 sits between its R2 units. The pixels sit side by side in
+mirror symmetry. The pixel followers, column followers, column sinks, column sources and the
+OTA input pair are common-centroid rows with a dummy at each end. The two lead capacitors are
+matched MIM units side by side. `signoff run signoff/core.toml` checks DRC and LVS, extracts
+the core and holds its phase margin to the specification at every corner. Build the GDS with
+`make layout` and the picture with `make layout-png`.
 
 ## Tools
 
 The project needs the sign-off command `signoff`, which judges every figure against the
 specification's limits at every corner. Only a run whose last line is SIGNOFF PASS is signed
 off. It also needs ngspice 45 with d_cosim, Verilator, Yosys with `read_slang`, Icarus Verilog,
-Python 3 and the IHP SG13G2 PDK under `$PDK_ROOT`.
+KLayout's Python module (in `$PYTHON_EXE`), Magic and Netgen (which `signoff` calls for LVS and
+extraction), Python 3 and the IHP SG13G2 PDK under `$PDK_ROOT`.
 
 Run the main job, the whole channel at the typical corner, which prints the step and the
 calibration cycles:
@@ -65,12 +80,15 @@ calibration cycles:
 make channel
 ```
 
-Run the tests as CI does (build from source, the whole sign-off run, then the project's own
-tests):
+Run the tests as CI does (build from source, the whole sign-off run of every configuration in
+`signoff/`, then the project's own tests):
 
 ```
 .ci/run
 ```
+
+The recorded targets `make crossings`, `make dac-transfer` and `make level-up-check` run longer
+sweeps outside CI and write their results to `doc/records/`.
 
 ## Ports
 
@@ -117,8 +135,9 @@ process rates. Every such device keeps its rated minimum length (0.6 um NMOS, 0.
 |---|---|
 | `spice/` | one subcircuit a file; `faglo_analog` is the analog top |
 | `rtl/` | the SAR and its d_cosim wrapper |
+| `layout/` | the drawing script of the core and its picture renderer |
 | `benches/` | sign-off testbenches and their figure script; `benches/blocks/` holds block testbenches |
-| `signoff/` | the configuration, its copy of the locked limits and the pending list |
-| `mk/`, `scripts/` | make fragments, synthesis and the block runner |
-| `tests/` | the project's own tests (`tests/run.sh`) |
+| `signoff/` | the channel and drawn-core configurations, their copies of the locked limits and the pending list |
+| `mk/`, `scripts/` | make fragments, the crossed-corner configuration, synthesis, the block runner and record writers |
+| `tests/` | the project's own tests (`tests/run.sh`) and the planted faults (`tests/faults/`) |
 | `doc/` | design review table, design notes and recorded make-target results |
