@@ -5,6 +5,13 @@
 .param t_release=3u
 .include sar_cosim.spice
 
+* Solve with KLU and hold the step to 10 ns
+* During a slow decision on a few millivolts the step grew to about 10 ns, and Newton then
+* failed at every shorter step ("timestep too small"). Sparse stopped one sample with a 20 ns
+* and another with a 10 ns limit, and KLU one with 20 ns. KLU with 10 ns runs all 80 samples,
+* and every sample that ran under more than one setting gives the same figures to 1 uV.
+.option klu
+
 * Photocurrents
 * Both pixels sit at 10 nA through reset and calibration, then both step to 100 nA.
 ISIG pd_sig 0 pwl(0 10n 16u 10n 16.1u 100n)
@@ -12,7 +19,7 @@ IREF pd_ref 0 pwl(0 10n 16u 10n 16.1u 100n)
 
 .control
 save v(out) v(vmid) v(cal_done) v(rst_n) v(cmp_clk)
-tran 5n 22u 0 20n
+tran 5n 22u 0 10n
 meas tran out_reset avg v(out) from=2u to=2.9u
 meas tran vmid_reset avg v(vmid) from=2u to=2.9u
 meas tran t_done when v(cal_done)=0.6 rise=1

@@ -4,10 +4,11 @@
 .include $ROOT/build/sar/faglo_sar_cells.spice
 .include fixture.spice
 
-* Relax the transient controls
-* With the SAR as kit cells the default transient stops with "timestep too small" just after
-* a clock edge. A looser truncation check and gmin of 10 pS let it run to the end.
-.option gmin=1e-11 trtol=1
+* Tighten the truncation check
+* With the default trtol of 7 the step grows across a clock edge of the SAR cells until Newton
+* fails, and the step then collapses with "timestep too small" at vdd. A trtol of 1 keeps the
+* steps short through every edge.
+.option trtol=1
 
 .param t_release=3u
 .include clock.spice
