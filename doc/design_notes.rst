@@ -1,7 +1,8 @@
 Design notes
 ============
 
-Each failure met while the first-cut channel was brought up, with its cause and the fix.
+Each failure met while the channel was brought up and its core drawn, with its cause and the
+fix.
 
 Column sinks without a gate line
 --------------------------------
@@ -37,17 +38,46 @@ Timestep too small in the power bench
 -------------------------------------
 
 With the SAR as kit cells, the transient stopped with "timestep too small" at ``vdd`` a fraction
-of a nanosecond after a clock edge, at 7.0 us at tt and at other edges with other options. A
-100 pF decoupling capacitor on each supply of the testbench made it worse, and also stopped one
-of the 80 offset samples (ff_cold, sample 14) in the middle of a strobe, because its conductance
-at femtosecond steps swamps every other entry of the matrix. The testbenches feed the supplies
-through 1 ohm alone, and the power bench sets ``gmin=1e-11 trtol=1``, with which it runs to the
-end. The comparator's own block bench also needs ``trtol=1``.
+of a nanosecond after a clock edge, at 7.0 us at tt. ``vdd`` is only the first node that fails to
+converge: with ``vdd`` tied to its source the report moves to ``vddl``. 10 ohm on either supply,
+100 pF of decoupling, ``gmin=1e-11`` alone and the KLU solver all still failed at some edge, and
+the decoupling also stopped an offset sample in the middle of a strobe. The power bench sets
+``trtol=1``, a tighter truncation check than the default of 7, which keeps the steps short
+through every edge of the cells. It gives 0.340 mW at tt, the same as with the earlier
+``gmin=1e-11``. The device that fails to converge was not found, so this is a simulator setting,
+not a mend of a cause. A supply network of 0.2 ohm, 1 nH and a 9.6 pF MIM capacitor also got
+past 7 us, but it made an offset sample about eight times slower. The comparator's own block
+bench also needs ``trtol=1``.
 
 Without the decoupling capacitors, one offset sample (tt, sample 5) still stopped 34 ns into
 the fifth strobe. The comparator had no wire load on its inner nets, so the nets between two off
 devices of the SR latch (``q_mid``, ``q_n_mid``) were nearly floating. With 2 fF of estimated
 wiring on each inner net the sample runs through, with the default options.
+
+Slow offset samples
+-------------------
+
+An offset sample took about 190 s. About 80 % of it was device evaluation, and the DAC with its
+reference held about 535 of the channel's 710 MOS devices as separate unit stacks. Each bit, the
+centring sink and the unit reference are now one stack of four devices with one 0.3 um finger a
+unit. The kit scales the threshold and mobility mismatch of a device by its whole area, so a bit
+draws the mismatch of its units taken together, and a sample takes about 50 s. The kit draws
+its 3 nm width term once a device, so the fingered DAC shows about 15 to 25 % less DNL spread
+than separate unit stacks (worst DNL 0.176 against 0.297 LSB over 20 samples at tt). A
+multiplier ``m`` would instead copy one width draw into every unit and double the spread of a
+32-unit bit.
+
+Timestep too small in the offset bench
+--------------------------------------
+
+With the fingered DAC, single offset samples (tt sample 12, ff_cold samples 1 and 12 with the
+schematic core, tt sample 10 with the extracted core) stopped with "timestep too small" at
+``cmp`` while the comparator decided slowly on a few millivolts. The step had grown to about
+10 ns before Newton failed, and 100 iterations a point did not help. A 10 fF wire load on
+``cmp``, for the route to the SAR, cured the schematic case but not the extracted one. The
+offset bench solves with KLU and holds the step to 10 ns, with which every sample runs through
+with the same figures to 1 uV wherever it also ran with the other settings. The failing device
+was not found, so this too is a simulator setting.
 
 Comparator repeating its decision
 ---------------------------------
@@ -67,8 +97,17 @@ Lead capacitors
 
 A lumped hand estimate (R1 C over R2 for one unit) gave 18 fF for the lead capacitors. Because
 R2 is a distributed line and ``n`` also carries the OTA gate capacitance, this left the
-feedback factor with about 5 degrees of phase at 5 MHz. The capacitors are about 110 fF, which
-holds ``n``/``fb`` within 1 degree to 5 MHz at tt.
+feedback factor with about 5 degrees of phase at 5 MHz. About 110 fF holds ``n``/``fb`` within
+1 degree to 5 MHz at tt.
+
+With 110 fF the output noise missed its 1.2 mV stretch limit by up to 2.7 % (1.233 mV at ss_hot),
+while the bandwidth was 45 % over its own stretch limit. The noise is mostly the photocurrents'
+shot noise and the diode stacks, which pass through the same response as the signal. The lead
+capacitors are now about 220 fF (17 x 8.5 um), so that R2 and the capacitor place a closed-loop
+pole near 4.5 MHz. Over the four corners of the extracted core this gives at most 1.061 mV and
+at least 2.11 MHz, and the phase margin rises to at least 90 degrees. Units of 7 and 7.5 um
+(about 150 and 175 fF) gave more bandwidth but only 3 to 6 % margin on the noise, and 15 um
+(about 340 fF) took the bandwidth at ss_hot down to 1.69 MHz.
 
 Verilator build through ngspice
 -------------------------------
