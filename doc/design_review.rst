@@ -115,7 +115,14 @@ repairs asked at the same reading. No limit was eased.
        ``offset`` samples. The DAC and its reference held about 535 of the channel's 710 MOS
        devices as separate unit stacks.
      - serious
-     - W1_FIX
+     - Each DAC bit, the centring sink and the unit reference are one stack of 0.3 um fingers,
+       whose mismatch the kit scales by its whole area, so an ``offset`` sample takes about a
+       minute instead of three. No sample, corner or settling margin was dropped. The long
+       single runs (``power``, then ``channel``) start first. In the clean-clone CI run of
+       commit af734e3 the 80 ``offset`` samples on the extracted core took 99 CPU minutes and
+       every other bench 15.5, and the whole run took 20.5 minutes on 8 cores. The fingered DAC
+       shows 15 to 25 % less DNL spread than separate unit stacks, because the kit draws its
+       width term once a device (``make dac-transfer``, design notes).
      - The CPU time of each bench, recorded with every clean-clone CI run
    * - W2
      - Once the core is drawn, every row simulates its extraction, so a fault patched into the
@@ -186,3 +193,10 @@ repairs asked at the same reading. No limit was eased.
        4.5 MHz. On the extracted core the noise is at most 1.061 mV and the bandwidth at least
        2.11 MHz over the four corners.
      - ``noise`` and ``ac`` at every corner (rows noise_stretch, bandwidth_stretch)
+   * - X1
+     - At the fast and hot crossing (ff, 70 C, vdd 3.0 V, vddl 1.08 V) the output noise was
+       1.340 mV, over its 1.2 mV stretch limit, because the bandwidth is widest there. Every
+       binding row and every block bench passed at the four crossings.
+     - minor
+     - The closed-loop pole of L6. The same crossing now gives 1.170 mV.
+     - ``make crossings``, recorded in ``doc/records/crossings.txt``

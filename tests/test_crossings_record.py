@@ -9,22 +9,12 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import crossings_record as record  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from figure_logs import changed  # noqa: E402
+
 CASES = Path(__file__).resolve().parent / "cases"
 CONFIG = "tests/cases/crossings/config.toml"
 CROSSINGS = [["ss_cold_3v6", "ss_cold", "vdd=3.6"], ["ss_bcs", "ss_bcs"]]
-
-
-def changed(text, **changes):
-    """Return a log with figures changed, or left out where the value is None."""
-    lines = []
-    for line in text.splitlines():
-        name = line.split()[0] if line.strip() else ""
-        if name in changes:
-            if changes[name] is None:
-                continue
-            line = f"{name} = {changes[name]}"
-        lines.append(line)
-    return "\n".join(lines) + "\n"
 
 
 def block(bench, **changes):

@@ -29,22 +29,47 @@ from `vddl` (1.08 to 1.32 V), over 0 to 70 C.
 The core (both pixels, both column followers and the gain stage) is drawn, and every row of the
 channel configuration simulates its extraction. The other blocks are schematics with estimated
 wire loads. The figures below were printed by `signoff run` in the run of `.ci/run` on a clean
-clone of RUN_COMMIT on RUN_DATE, at the corners of the specification (tt is 3.3 V, 1.2 V, 27 C,
-ss_cold and ss_hot are 3.0 V, 1.08 V at 0 C and 70 C, ff_cold is 3.6 V, 1.32 V, 0 C). The SAR
-runs as Verilated RTL in d_cosim in `channel` and `offset`, and as kit cells at transistor level
-in `power`.
+clone of commit af734e3 on 2026-12-20, at the corners of the specification (tt is 3.3 V,
+1.2 V, 27 C, ss_cold and ss_hot are 3.0 V, 1.08 V at 0 C and 70 C, ff_cold is 3.6 V, 1.32 V,
+0 C). That run ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the channel, whose
+open rows are all on the pending list. The SAR runs as Verilated RTL in d_cosim in `channel`
+and `offset`, and as kit cells at transistor level in `power`.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+| Step after self-calibration, 400 to 800 pA | at least 60 mV | 98.7 | 88.6 | 109.8 | 91.8 | `channel` |
+| Calibration, clock cycles after reset | at most 20 | 9 | 9 | 9 | 9 | `channel` |
+| Settled step after a trim search | at least 60 mV | 98.7 | 88.6 | 109.8 | 91.8 | `step` |
+| Bandwidth at 100 nA | at least 1 MHz (2 stretch) | 2.54 | 2.36 | 2.11 | 3.00 | `ac` |
+| Output noise, 100 Hz to 10 MHz (.noise estimate) | at most 1.5 mV (1.2 stretch) | 1.050 | 0.940 | 1.061 | 1.060 | `noise` |
+| Residual offset, largest of 20 samples | at most 25 mV | 10.2 | 9.1 | 8.7 | 12.1 | `offset` |
+| Untrimmed offset, one sigma of 20 samples | reported | 16.9 | 16.6 | 16.5 | 17.4 | `offset` |
+| Gain stage phase margin | at least 60 deg | 94.6 | 99.1 | 97.1 | 90.8 | `loop` |
+| Supply power at 3.3 V, 1.2 V, 27 C | at most 0.9 mW | 0.341 | | | | `power` |
+| Gain stage phase margin, core configuration | at least 60 deg | 94.6 | 99.1 | 97.1 | 90.8 | `loop` |
+
+Every figure of the table is from the extracted core with the other blocks as schematics.
+`signoff` prints "met on the schematic" for them because the channel configuration is of kind
+`models`, but the `faglo_core` in each run's `cells.spice` is the extraction of the GDS. Both
+stretch rows are met at every corner. The model row and the SAR's bench and flow rows have no
+figure yet.
 
 The schematic figures beside the extracted ones, from `signoff sim` with and without
 `--schematic` on the same commit, are these (tt, ss_cold, ss_hot, ff_cold):
 
-SCHEMATIC_TABLE
+| Figure | Schematic | Extracted |
+|---|---|---|
+| Settled step, mV (`step`) | 98.62, 88.47, 109.77, 91.67 | 98.74, 88.62, 109.83, 91.84 |
+| Bandwidth, MHz (`ac`) | 2.602, 2.411, 2.161, 3.082 | 2.540, 2.364, 2.114, 3.001 |
+| Output noise, mV (`noise`) | 1.058, 0.945, 1.069, 1.068 | 1.050, 0.940, 1.061, 1.060 |
+| Phase margin, deg (`loop`) | 95.4, 99.8, 97.9, 91.7 | 94.6, 99.1, 97.1, 90.8 |
+LONG_ROWS
 
-The extraction lowers the bandwidth by about 2 % and the phase margin by about 1 degree, mostly
-through the wiring of the photodiode nodes and of the OTA's inner nets. Magic adds each rppd
-body again as a floating net, but in this layout that net couples only about 0.08 fF to its own
-resistor's ends, so it moves no figure by more than 0.1 %.
+The extraction lowers the bandwidth by 2 to 3 % and the phase margin by about 1 degree. With
+the earlier 110 fF lead capacitors the extracted netlist was taken apart piece by piece, which
+traced these moves to the wiring of the photodiode nodes and of the OTA's inner nets. Magic adds
+each rppd body again as a floating net, but in this layout that net couples only about 0.08 fF
+to its own resistor's ends, so it moved the phase margin by 0.05 degrees.
 
 The rows still open, and the parts not built yet, are listed with their reasons in
 `signoff/pending`. The crossed corners (slow and cold at 3.6 V, fast and hot at 3.0 V, and the
@@ -56,9 +81,10 @@ and ss_cold is run by `make dac-transfer` and recorded in `doc/records/dac_trans
 
 ![Drawn core](doc/faglo_core_layout.png)
 
-The core is drawn by `layout/faglo_core.py` from the PDK's PCells and measures CORE_SIZE
-(CORE_AREA um2). The ten rppd units of the gain stage lie in one row with a dummy at each end,
-interleaved so that each leg's R1 sits between its R2 units. The pixels sit side by side in
+The core is drawn by `layout/faglo_core.py` from the PDK's PCells and measures 52.3 x 440.6 um
+(23052 um2, the `faglo_core.area_um2` figure of the same run). The ten rppd units of the gain
+stage lie in one row with a dummy at each end, interleaved so that each leg's R1 sits between
+its R2 units. The pixels sit side by side in
 mirror symmetry. The pixel followers, column followers, column sinks, column sources and the
 OTA input pair are common-centroid rows with a dummy at each end. The two lead capacitors are
 matched MIM units side by side. `signoff run signoff/core.toml` checks DRC and LVS, extracts
