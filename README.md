@@ -55,7 +55,7 @@ stretch rows are met at every corner. The model row and the SAR's bench and flow
 figure yet.
 
 The schematic figures beside the extracted ones, from `signoff sim` with and without
-`--schematic` on the same commit, are these (tt, ss_cold, ss_hot, ff_cold):
+`--schematic` on commit af734e3, are these (tt, ss_cold, ss_hot, ff_cold unless named):
 
 | Figure | Schematic | Extracted |
 |---|---|---|
@@ -63,7 +63,14 @@ The schematic figures beside the extracted ones, from `signoff sim` with and wit
 | Bandwidth, MHz (`ac`) | 2.602, 2.411, 2.161, 3.082 | 2.540, 2.364, 2.114, 3.001 |
 | Output noise, mV (`noise`) | 1.058, 0.945, 1.069, 1.068 | 1.050, 0.940, 1.061, 1.060 |
 | Phase margin, deg (`loop`) | 95.4, 99.8, 97.9, 91.7 | 94.6, 99.1, 97.1, 90.8 |
-LONG_ROWS
+| Step after self-calibration, mV (`channel`, tt and ss_cold) | 98.62, 88.48 | 98.74, 88.64 |
+| Residual offset, largest of 20 samples, mV (`offset`, tt and ff_cold) | 7.02, 5.95 | 10.19, 12.08 |
+| Untrimmed offset, one sigma of 20 samples, mV (`offset`, tt and ff_cold) | 20.9, 21.1 | 16.9, 17.4 |
+| Supply power, mW (`power`, tt) | 0.340 | 0.341 |
+
+The offset samples of the two netlists are different draws, because the drawn core splits
+devices into parallel halves and each instance draws its own mismatch, so those two rows
+compare spreads and not samples.
 
 The extraction lowers the bandwidth by 2 to 3 % and the phase margin by about 1 degree. With
 the earlier 110 fF lead capacitors the extracted netlist was taken apart piece by piece, which
