@@ -32,7 +32,8 @@ wire loads. The figures below were printed by `signoff run` in the run of `.ci/r
 clone of commit af734e3 on 2026-12-20, at the corners of the specification (tt is 3.3 V,
 1.2 V, 27 C, ss_cold and ss_hot are 3.0 V, 1.08 V at 0 C and 70 C, ff_cold is 3.6 V, 1.32 V,
 0 C). That run ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the channel, whose
-open rows are all on the pending list. The SAR runs as Verilated RTL in d_cosim in `channel`
+open rows are all on the pending list. A later clean-clone run of commit 9e2bd70, which changed
+only documents and one test helper, printed the same figures. The SAR runs as Verilated RTL in d_cosim in `channel`
 and `offset`, and as kit cells at transistor level in `power`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
