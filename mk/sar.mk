@@ -5,7 +5,7 @@ SAR_RTL     := rtl/faglo_sar.sv
 SAR_COSIM   := rtl/faglo_sar_cosim.sv
 SAR_LIBRARY  = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: sar sar-cosim sar-synth sar-test sar-pdk
+.PHONY: sar sar-cosim sar-synth sar-test sar-pdk sar-flow
 
 sar: sar-cosim sar-synth sar-test
 
@@ -18,6 +18,10 @@ sar-test:
 
 sar-pdk:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+
+# Place and route through the stock flow into build/sar_flow
+sar-flow:
+	SIGNOFF_DIR= scripts/sar_flow.sh
 
 # Verilate the d_cosim wrapper
 # vlnggen names its output after the first source ending in .v, so the wrapper
