@@ -27,6 +27,7 @@ run "corner table" python3 -m unittest -v tests.test_corners
 run "crossed corner record" python3 -m unittest -v tests.test_crossings_record
 run "DAC transfer summary" python3 -m unittest -v tests.test_dac_transfer
 run "SAR flow figures" python3 -m unittest -v tests.test_sar_flow
+run "model fit and figures" python3 -m unittest -v tests.test_model_fit
 run "HV length review of spice/" python3 tests/check_lengths.py spice/*.spice
 
 for name in "${missed[@]}"; do
