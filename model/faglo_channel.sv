@@ -27,7 +27,6 @@ module faglo_channel (
     real sig_follower0, sig_follower1, sig_follower2;
     real ref_follower0, ref_follower1, ref_follower2;
     real gain, offset, code_step, half_step;
-    real out_min, out_max;
     real pixel_capacitance, amp_tau;
     real comparator_offset;
     real noise_rms;
@@ -61,26 +60,24 @@ module faglo_channel (
     endfunction
 
     // Settled output of the gain stage
+    // The model holds within the gain stage's linear range and does not clip.
     function automatic real settled_out(real sig, real ref_col, logic [5:0] code, logic done);
-        real level;
-        level = vmid + offset
-              + gain * (follower(ref_col, ref_follower0, ref_follower1, ref_follower2)
-                      - follower(sig, sig_follower0, sig_follower1, sig_follower2))
-              + code_step * (CENTRE_CODE - int'(code))
-              + (done ? 0.0 : half_step);
-        return level < out_min ? out_min : level > out_max ? out_max : level;
+        return vmid + offset
+             + gain * (follower(ref_col, ref_follower0, ref_follower1, ref_follower2)
+                     - follower(sig, sig_follower0, sig_follower1, sig_follower2))
+             + code_step * (CENTRE_CODE - int'(code))
+             + (done ? 0.0 : half_step);
     endfunction
 
     // Parameter names, in the order of the values below
-    localparam int COUNT = 26;
+    localparam int COUNT = 24;
     string names [COUNT] = '{
         "vmid", "sig_level", "sig_slope", "sig_knee",
         "sig_knee_slope", "ref_level", "ref_slope", "ref_knee",
         "ref_knee_slope", "sig_follower0", "sig_follower1", "sig_follower2",
         "ref_follower0", "ref_follower1", "ref_follower2", "gain",
-        "offset", "code_step", "half_step", "out_min",
-        "out_max", "pixel_capacitance", "amp_tau", "comparator_offset",
-        "noise_rms", "noise_seed"
+        "offset", "code_step", "half_step", "pixel_capacitance",
+        "amp_tau", "comparator_offset", "noise_rms", "noise_seed"
     };
 
     // Load the parameter file
@@ -140,13 +137,11 @@ module faglo_channel (
         offset = values[16];
         code_step = values[17];
         half_step = values[18];
-        out_min = values[19];
-        out_max = values[20];
-        pixel_capacitance = values[21];
-        amp_tau = values[22];
-        comparator_offset = values[23];
-        noise_rms = values[24];
-        noise_seed = $rtoi(values[25]);
+        pixel_capacitance = values[19];
+        amp_tau = values[20];
+        comparator_offset = values[21];
+        noise_rms = values[22];
+        noise_seed = $rtoi(values[23]);
 
         col_sig = pixel(i_sig, sig_level, sig_slope, sig_knee, sig_knee_slope);
         col_ref = pixel(i_ref, ref_level, ref_slope, ref_knee, ref_knee_slope);

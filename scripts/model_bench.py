@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ["dc", "ac"]
 BENCH_FILES = ["fixture.spice", "supplies.spice", "code32.spice"]
 DC_FIGURES = ["centre_out", "vmid", "code16_out", "code48_out", "rounding_out",
-              "trimmed_code", "step_400_out", "step_800_out", "high_out", "low_out"]
+              "trimmed_code", "step_400_out", "step_800_out"]
 AC_FIGURES = ["noise_rms", "col_100n", "col_gain_100n", "corner_100n", "corner_5n"]
 MODEL_FIGURES = ["cal_cycles", "trimmed_code", "model_step_mv"]
 SPICE_FAILURE = re.compile(r"^(Error|ERROR)|Timestep too small|simulation\(s\) aborted", re.M)

@@ -27,8 +27,7 @@ def synthetic_sweep():
 
 def synthetic_figures():
     dc = {"centre_out": 1.4998, "vmid": 1.49986, "code16_out": 1.5886, "code48_out": 1.4109,
-          "rounding_out": 1.5028, "trimmed_code": 32, "step_400_out": 1.4493, "step_800_out": 1.548,
-          "high_out": 3.26, "low_out": 0.04}
+          "rounding_out": 1.5028, "trimmed_code": 32, "step_400_out": 1.4493, "step_800_out": 1.548}
     ac = {"noise_rms": 1.05e-3, "col_100n": 2.0053, "col_gain_100n": 2.9907,
           "corner_100n": 2.54e6, "corner_5n": 2.336e5}
     return dc, ac
@@ -112,7 +111,7 @@ class Figures(unittest.TestCase):
 
     def test_missing_figure_fails(self):
         with self.assertRaises(model_fit.FitError):
-            model_fit.read_figures((CASES / "dc.log").read_text(), ["centre_out", "corner_5n"])
+            model_fit.read_figures((CASES / "dc.log").read_text(), ["centre_out", "noise_rms"])
 
     def test_garbled_figure_fails(self):
         with self.assertRaises(model_fit.FitError):

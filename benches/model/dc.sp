@@ -103,18 +103,5 @@ alter vsigbase dc = $level_800
 op
 let out_level = v(out)
 echo "step_800_out = $&out_level"
-
-* Drive the output to either end of the range
-alter eref gain = 0
-alter vrefbase dc = 0
-alter vsigbase dc = 5
-op
-let out_level = v(out)
-echo "high_out = $&out_level"
-alter vrefbase dc = 5
-alter vsigbase dc = 0
-op
-let out_level = v(out)
-echo "low_out = $&out_level"
 .endc
 .end
