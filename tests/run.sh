@@ -26,6 +26,7 @@ run "level shifter summary" python3 -m unittest -v tests.test_level_up_summary
 run "corner table" python3 -m unittest -v tests.test_corners
 run "crossed corner record" python3 -m unittest -v tests.test_crossings_record
 run "DAC transfer summary" python3 -m unittest -v tests.test_dac_transfer
+run "power-up summary" python3 -m unittest -v tests.test_power_up
 run "HV length review of spice/" python3 tests/check_lengths.py spice/*.spice
 
 for name in "${missed[@]}"; do
