@@ -19,5 +19,9 @@ let edge = gain_low - 3
 meas ac bw when gain_db=edge fall=1
 let bw_mhz = bw/1e6
 print bw_mhz
+
+* Write the response for the datasheet plot
+let phase_deg = 180/pi*cph(v(out))
+wrdata ac_response.txt gain_db phase_deg
 .endc
 .end

@@ -22,6 +22,6 @@ meas tran vmid_level avg v(vmid) from=155u to=160u
 meas tran clock_period trig v(clk) val=0.6 rise=2 targ v(clk) val=0.6 rise=3
 meas tran strobe_6 when v(cmp_clk)=0.6 rise=6
 meas tran strobe_7 when v(cmp_clk)=0.6 rise=7
-wrdata channel_waves.txt v(out) v(cal_done) v(cmp_clk) v(cmp) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+wrdata channel_waves.txt v(out) v(cal_done) v(cmp_clk) v(cmp) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vmid)
 .endc
 .end

@@ -22,5 +22,10 @@ noise v(out) ISIG dec 20 100 10meg
 setplot noise2
 let vn_mv = onoise_total*1000
 print vn_mv
+
+* Write the output noise density for the datasheet plot
+* The density is in noise1, and noise2 holds only the integrated totals.
+setplot noise1
+wrdata noise_density.txt onoise_spectrum
 .endc
 .end

@@ -27,6 +27,7 @@ run "corner table" python3 -m unittest -v tests.test_corners
 run "crossed corner record" python3 -m unittest -v tests.test_crossings_record
 run "DAC transfer summary" python3 -m unittest -v tests.test_dac_transfer
 run "power-up summary" python3 -m unittest -v tests.test_power_up
+run "datasheet plot readers" python3 -m unittest -v tests.test_plots
 run "HV length review of spice/" python3 tests/check_lengths.py spice/*.spice
 
 for name in "${missed[@]}"; do
