@@ -13,8 +13,12 @@ sar-cosim: $(SAR_BUILD)/faglo_sar_cosim.so
 
 sar-synth: $(SAR_BUILD)/faglo_sar_cells.spice
 
+# Run the SAR bench on the channel model and require no failure
 sar-test:
-	tests/sar/run.sh
+	SIGNOFF_DIR=build/sar_bench scripts/sar_bench.sh
+	@grep -q -x "failures = 0" build/sar_bench/faglo_sar_tb.log \
+	    && grep -q -x "unknown_outputs = 0" build/sar_bench/faglo_sar_tb.log \
+	    || { echo "SAR bench failed" >&2; exit 1; }
 
 sar-pdk:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }

@@ -19,7 +19,6 @@ run() {
     fi
 }
 
-run "SAR testbench (Icarus)" tests/sar/run.sh
 run "bench figures" python3 -m unittest -v tests.test_figures
 run "length review tests" python3 -m unittest -v tests.test_lengths
 run "level shifter summary" python3 -m unittest -v tests.test_level_up_summary
