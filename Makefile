@@ -11,6 +11,7 @@ include mk/blocks.mk
 include mk/layout.mk
 include mk/crossings.mk
 include mk/dac.mk
+include mk/model.mk
 
 # Run the main job: the channel at typical
 channel: all
