@@ -12,6 +12,7 @@ include mk/layout.mk
 include mk/crossings.mk
 include mk/dac.mk
 include mk/plots.mk
+include mk/model.mk
 
 # Run the main job: the channel at typical
 channel: all
