@@ -141,3 +141,63 @@ the outer edge of its capacitor. It then crossed the Metal4 riser that brings th
 the reference leg down to its bus, and LVS reported the ports ``vmid`` and ``fb`` shorted. Both
 bottom-plate tabs now sit at the inner edges of the two capacitors, so neither bus crosses the
 other leg's riser.
+
+Model output clipped by an overdriven swing measurement
+-------------------------------------------------------
+
+The first model clipped ``out`` to a swing that the model bench measured with 1 uA in one pixel
+against 10 pA in the other. With the OTA bias starved (the bias sink at a tenth of its width,
+tried as a planted fault) that operating point gave only 1.41 V at ss_hot, because the
+overdriven inputs leave the OTA's input range, and the model then clipped below ``vmid`` and
+calibrated to code 0 while the transistors trimmed normally. The model no longer clips. It
+holds within the gain stage's linear range, which covers every current of the records and the
+whole trim range.
+
+Gain referred to the follower law
+---------------------------------
+
+A change of the signal pixel alone moves ``in_sig`` about 7 % less than the column follower's
+law, measured with both pixels swept together, predicts. The follower's output resistance of
+about 3 kohm carries the changed current of R1, which a common change hardly alters. The model
+therefore treats the follower law as an open-circuit voltage and takes the gain from the AC
+run at 100 nA as ``out`` over ``col_sig``, divided by the follower's slope there. That gain
+includes the follower's output resistance against R1, and the model's step then matches the
+transistors within 0.33 % at every corner.
+
+Planted circuit fault
+---------------------
+
+The OTA's bias sink in ``faglo_bias`` at a tenth of its width was the first choice of a fault
+that moves the model's pole. On the extracted core it gave 60.6 degrees of phase margin and
+1.13 MHz at ss_hot, both still met, so it was not kept. The planted fault is the reference diode
+of ``faglo_bias`` at ten times its width. Every mirror then runs at about a tenth of its
+current, and the settled step falls to 57.9 mV at tt, 6.4 mV at ss_cold and 30.4 mV at ss_hot,
+while the phase margin falls to between 7 and 24 degrees at those corners.
+
+Model bench decks
+-----------------
+
+A B-source that turned one code voltage into the six trim bits with ``floor()`` stopped the
+operating point with 'timestep too small' at ``vdd``, because the bits jump during source
+stepping. The DC deck sets the six trim sources one by one in a ``foreach`` loop. Each ``op``
+starts a plot of its own and hides the vectors of the earlier plots, so values carried across
+analyses are kept in string variables. A DC sweep of the decade of both photocurrents through
+B-sources takes about 2 s for 51 points, against about 1.1 s for each separate operating point.
+
+Icarus and the model's parameter file
+-------------------------------------
+
+Icarus 13 gets a ``case`` on a string wrong (an operand width mismatch at run time) and has no
+string-indexed associative arrays, so the model finds each parameter's name by a loop over a
+string array and marks it in a bit array to catch repeats.
+
+SAR flow
+--------
+
+The ORFS platform reads the synthesis clock period from the SDC's text, and finds only a
+literal ``set clk_period`` or a number after ``-period``, so the SDC sets ``clk_period`` first.
+With no violation ORFS leaves its route DRC and antenna reports empty, so the flow bench reads
+the counts from the route stage's metrics. The metrics give only the worst slack over both
+corners together, so the bench times each Liberty corner in its own OpenSTA session on the
+final database and its extraction. OpenSTA times no output delay on a port that carries a
+generated clock, so ``cmp_clk`` gets only its load.

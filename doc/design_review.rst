@@ -134,6 +134,26 @@ repairs asked at the same reading. No limit was eased.
        misplaced via joining ``in_ref`` to ``in_sig``) patches the layout script alone.
      - ``[[fault]]`` entries of ``signoff/core.toml``: the lead capacitor fault gives 44.6 to
        52.8 degrees on the extracted core, and the via fails LVS
+   * - W3
+     - A pixel diode of the wrong size does not move the step across its limit, because its slope
+       in weak inversion does not depend on its size, the trim removes its shift, and the model
+       follows the circuit that it measures.
+     - serious
+     - The fault that moves the model is planted in ``faglo_bias``, which stays schematic. The
+       OTA's bias sink at a tenth of its width, the first choice, gave 60.6 degrees and 1.13 MHz
+       at ss_hot on the extracted core, both met, so the reference diode at ten times its width
+       was planted instead. It starves every mirror, moves the model's gain and pixel laws, and
+       takes the settled step to 57.9 mV at tt and 6.4 mV at ss_cold.
+     - ``[[fault]]`` ``tests/faults/bias_reference_width.patch`` in ``signoff/faglo.toml``
+       (row step)
+   * - W4
+     - The model bench cannot list ``faglo_pixel`` or ``faglo_gain``, which are not leaf cells of
+       the configuration, and the drawn core is one flat extraction.
+     - moderate
+     - The ``model`` bench lists the configuration's leaf cells and takes its parameters from the
+       extracted core's ports and labelled nets (``col_sig``, ``col_ref``, ``in_sig``,
+       ``in_ref``, ``out``) in DC, AC and ``.noise`` runs.
+     - ``model`` bench at every corner (row model)
    * - W5
      - The passives' corners cannot be set with ``signoff sim --at``, and crossed corners added
        to a configuration in ``signoff/`` would put every row into CI.
@@ -149,6 +169,14 @@ repairs asked at the same reading. No limit was eased.
      - ``.ci/run`` runs ``signoff run`` whole on every configuration in ``signoff/`` and fails
        if any fails.
      - ``.ci/run``
+   * - W7
+     - After a trim at 570 pA the octave step grows from 99 mV at 5 nA to 111 mV at 50 nA and
+       186 mV at 500 nA at tt, because the diodes leave weak inversion. A pure log law would miss
+       it.
+     - minor
+     - The model's pixel law adds a second log term above a knee current, fitted to a sweep from
+       10 pA to 1 uA on the extracted core, within 0.065 mV rms at every corner.
+     - ``model`` bench; ``make transfer-record``, recorded in ``doc/records/transfer.txt``
    * - W8
      - Magic adds each rppd body again as a floating net, which in a probe layout moved the
        phase margin at ff_cold by about 10 degrees.

@@ -10,7 +10,6 @@ module faglo_transfer_tb;
     localparam real SETTLE_TAUS         = 12.0;
     localparam real SETTLE_MIN_NS       = 2000.0;
     localparam real SETTLED_MV          = 0.01;
-    localparam real CLIP_MARGIN         = 1.0e-3;
     localparam int  POINTS              = 16;
     localparam int  OCTAVES             = 3;
 
@@ -79,7 +78,7 @@ module faglo_transfer_tb;
     // Set both currents and read the settled output, less vmid
     // The output is read between the model's 10 ns updates, and once more a time
     // constant later to show that it has settled.
-    task automatic settle(real signal, real reference, output real level, output bit clipped);
+    task automatic settle(real signal, real reference, output real level);
         real wait_ns, tau, later;
 
         i_sig = signal;
@@ -94,16 +93,13 @@ module faglo_transfer_tb;
             fail($sformatf("output still moving at %s and %s: %.4f then %.4f mV", current_text(signal),
                            current_text(reference), 1.0e3 * level, 1.0e3 * later));
         level = later;
-        clipped = out < channel.out_min + CLIP_MARGIN || out > channel.out_max - CLIP_MARGIN;
     endtask
 
     initial begin
         string path;
         int    cycles;
         real   equal [POINTS], signal [POINTS], reference [POINTS];
-        bit    clipped [3][POINTS];
         real   low, high;
-        bit    low_clipped, high_clipped;
 
         if (!$value$plusargs("record=%s", path))
             $fatal(1, "faglo_transfer_tb: no +record=FILE");
@@ -136,7 +132,6 @@ module faglo_transfer_tb;
                   1.0e3 * channel.comparator_offset, SETTLE_TAUS);
         $fdisplay(record, "constants of the slower pixel after the currents move, and it moves less than %.2f mV", SETTLED_MV);
         $fdisplay(record, "over one more time constant.");
-        $fdisplay(record, "A figure within %0.0f mV of the output limits is marked with an asterisk.", 1.0e3 * CLIP_MARGIN);
         $fdisplay(record, "");
         $fdisplay(record, "Calibration: code %0d after %0d cycles.", trim, cycles);
         if (cal_done !== 1'b1 || cycles > LIMIT_CYCLES)
@@ -145,31 +140,29 @@ module faglo_transfer_tb;
 
         // Sweep both pixels together, then each against 570 pA
         for (int i = 0; i < POINTS; i++)
-            settle(currents[i], currents[i], equal[i], clipped[0][i]);
+            settle(currents[i], currents[i], equal[i]);
         $display("transfer: equal currents swept");
         for (int i = 0; i < POINTS; i++)
-            settle(currents[i], CALIBRATION_CURRENT, signal[i], clipped[1][i]);
+            settle(currents[i], CALIBRATION_CURRENT, signal[i]);
         $display("transfer: signal current swept");
         for (int i = 0; i < POINTS; i++)
-            settle(CALIBRATION_CURRENT, currents[i], reference[i], clipped[2][i]);
+            settle(CALIBRATION_CURRENT, currents[i], reference[i]);
         $display("transfer: reference current swept");
 
         $fdisplay(record, "Settled output in mV, with the other pixel at %0.0f pA where one is swept",
                   1.0e12 * CALIBRATION_CURRENT);
         $fdisplay(record, "  current   both equal   signal swept   reference swept");
         for (int i = 0; i < POINTS; i++)
-            $fdisplay(record, "  %-7s  %10.2f%s  %12.2f%s  %15.2f%s", current_text(currents[i]),
-                      1.0e3 * equal[i], clipped[0][i] ? "*" : " ",
-                      1.0e3 * signal[i], clipped[1][i] ? "*" : " ",
-                      1.0e3 * reference[i], clipped[2][i] ? "*" : " ");
+            $fdisplay(record, "  %-7s  %10.2f   %12.2f   %15.2f", current_text(currents[i]),
+                      1.0e3 * equal[i], 1.0e3 * signal[i], 1.0e3 * reference[i]);
         $fdisplay(record, "");
 
         // Check the direction of each sweep
         for (int i = 1; i < POINTS; i++) begin
-            if (!(signal[i] > signal[i - 1]) && !clipped[1][i])
+            if (!(signal[i] > signal[i - 1]))
                 fail($sformatf("output does not rise from %s to %s in the signal pixel",
                                current_text(currents[i - 1]), current_text(currents[i])));
-            if (!(reference[i] < reference[i - 1]) && !clipped[2][i])
+            if (!(reference[i] < reference[i - 1]))
                 fail($sformatf("output does not fall from %s to %s in the reference pixel",
                                current_text(currents[i - 1]), current_text(currents[i])));
         end
@@ -180,11 +173,11 @@ module faglo_transfer_tb;
         for (int i = 0; i < OCTAVES; i++) begin
             real step;
 
-            settle(octave_current[i], octave_current[i], low, low_clipped);
-            settle(2.0 * octave_current[i], octave_current[i], high, high_clipped);
+            settle(octave_current[i], octave_current[i], low);
+            settle(2.0 * octave_current[i], octave_current[i], high);
             step = 1.0e3 * (high - low);
-            $fdisplay(record, "  %-7s  %6.1f%s  %25.0f  %9.1f %%", current_text(octave_current[i]), step,
-                      low_clipped || high_clipped ? "*" : " ", transistor_step[i],
+            $fdisplay(record, "  %-7s  %6.1f   %25.0f  %9.1f %%", current_text(octave_current[i]), step,
+                      transistor_step[i],
                       100.0 * (step - transistor_step[i]) / transistor_step[i]);
             if (!(step > 0.0))
                 fail($sformatf("octave step at %s is not positive", current_text(octave_current[i])));
@@ -192,8 +185,8 @@ module faglo_transfer_tb;
         $display("transfer: octave steps done");
 
         // Step the signal pixel as the step row does
-        settle(400e-12, CALIBRATION_CURRENT, low, low_clipped);
-        settle(800e-12, CALIBRATION_CURRENT, high, high_clipped);
+        settle(400e-12, CALIBRATION_CURRENT, low);
+        settle(800e-12, CALIBRATION_CURRENT, high);
         $fdisplay(record, "");
         $fdisplay(record, "Signal 400 pA to 800 pA against %0.0f pA: %.1f mV.", 1.0e12 * CALIBRATION_CURRENT,
                   1.0e3 * (high - low));

@@ -1,0 +1,382 @@
+FAGLO datasheet
+===============
+
+FAGLO is one receive channel of an image-sensor visible-light link in IHP SG13G2. It turns the
+photocurrents of a signal pixel and of a shielded reference pixel into one voltage, about 100 mV
+an octave of light at 27 C, centred on the midscale reference ``vmid``. A SAR trims the
+channel's offset at start-up, so that equal photocurrents give midscale at any light level from
+10 pA to 1 uA. The slicer of the link places its threshold from this output. For a signal step
+from 400 pA to 800 pA against 570 pA in the reference pixel, the output steps by at least
+60 mV at every corner.
+
+.. image:: faglo_channel.png
+
+The figure shows the ``channel`` testbench at tt. Both pixels carry 570 pA while the SAR trims
+the offset in 9 clock cycles, then the signal pixel steps to 400 pA and to 800 pA.
+
+Block diagram
+-------------
+
+::
+
+  pd_sig --[pixel]-- col_sig --[column]-- in_sig --R1--+-- n --+
+                                                       R2      [OTA]-- out --+-- slicer
+  pd_ref --[pixel]-- col_ref --[column]-- in_ref --R1--+-- p --+             |
+                                                       R2            [StrongARM] vs vmid
+                                                       vmid                  |
+   32-unit centring sink and half-unit      trim DAC sinks    level-up  <----+
+   rounding sink on n                       from p       <--  (x8)           |
+                                                                             v
+                                                            [SAR, vddl] --> trim[5:0], cal_done
+
+Each pixel loads its photodiode with two stacked diode-connected HV NMOS, so its voltage falls
+logarithmically with light, and drives its column line through a PMOS source follower and a row
+select. An NMOS column follower shifts each column back towards midscale. The difference
+amplifier has a gain of 4 set by rppd units (R1 of one unit, R2 of four in each leg) around a
+two-stage Miller OTA, with its reference leg returned to ``vmid``. The 6-bit trim DAC sinks
+binary-weighted unit currents from the reference leg's node ``p``, and a fixed 32-unit sink on
+``n`` centres its range. A StrongARM comparator decides whether ``out`` is above ``vmid``, and
+its output stage drives the 1.2 V logic.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 10 56
+
+   * - Port
+     - Direction
+     - Domain
+     - Function
+   * - ``pd_sig``, ``pd_ref``
+     - analog in
+     - vdd
+     - photodiode nodes of the signal and the reference pixel
+   * - ``col_sig``, ``col_ref``
+     - analog
+     - vdd
+     - column lines, up to 0.35 pF each
+   * - ``sel_n``
+     - in
+     - vdd
+     - row select of both pixels, active low
+   * - ``ibias``
+     - in
+     - vdd
+     - 10 uA bias current, sunk into an NMOS diode
+   * - ``vmid``
+     - in
+     - 1.5 V
+     - midscale reference
+   * - ``clk``
+     - in
+     - vddl
+     - 1 MHz clock of the SAR
+   * - ``rst_n``
+     - in
+     - vddl
+     - reset, active low; calibration starts when it is released
+   * - ``out``
+     - out
+     - vdd
+     - channel output, for a slicer load of 0.5 pF
+   * - ``cal_done``
+     - out
+     - vddl
+     - calibration finished
+   * - ``trim[5:0]``
+     - out
+     - vddl
+     - trim word
+   * - ``vdd``, ``vddl``, ``vss``
+     - supply
+     -
+     -
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+   * - Analog supply ``vdd``
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+   * - Logic supply ``vddl``
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Temperature
+     - 0 C
+     - 27 C
+     - 70 C
+   * - Photocurrent of each pixel
+     - 10 pA
+     -
+     - 1 uA
+   * - Photodiode capacitance
+     -
+     - 60 fF
+     -
+   * - Bias current ``ibias``
+     -
+     - 10 uA
+     -
+   * - Midscale reference ``vmid``, through 100 ohm or less
+     -
+     - 1.5 V
+     -
+   * - Clock ``clk``
+     -
+     - 1 MHz
+     -
+   * - Load on ``out``
+     -
+     - 0.5 pF
+     -
+
+Power-up
+--------
+
+Ramp ``vdd`` and ``vddl`` with ``rst_n`` held low, and apply ``ibias`` and ``vmid``. Hold
+``rst_n`` low for at least 5 us after the supplies have settled. The DAC's bias line ``vbu``
+drives the gates of its 129 unit stacks from a 1 uA reference, so it settles with a time
+constant of about 0.8 us. After a 4 us ramp at tt it still rises by 14.7 mV between 2.0 and
+2.5 us after the ramp. Until it has settled, the unit current is low and every code away from 32
+is in error. With the trim held at code 0 or 63, ``out`` comes within a quarter of a code step
+of its final value 4.67 us after the ramp at tt, 4.78 us at ss_cold and 4.29 us at ff_cold
+(``make power-up``, records ``doc/records/power_up_tt.txt``, ``power_up_ss_cold.txt`` and
+``power_up_ff_cold.txt``, in which ``vmid`` and ``ibias`` ramp with the supplies). At code 32 the
+error cancels, because the centring sink shares ``vbu``.
+
+Calibration
+-----------
+
+During reset the trim word is 100000 and ``cal_done`` is low. The first two rising clock edges
+after ``rst_n`` rises synchronise the release, and the third starts the search. In each of the
+next six cycles the comparator fires while ``clk`` is low, and the following rising edge keeps
+the trial bit when ``out`` is above ``vmid`` and sets the next bit. A half-unit sink on ``n`` is
+on while ``cal_done`` is low, so the search rounds to the nearest code. ``cal_done`` rises 9
+cycles after the release of ``rst_n``, the comparator stops, and the trim word holds until the
+next reset. Asserting ``rst_n`` at any time restarts the sequence.
+
+The calibration trims whatever difference the pixels carry, so you must keep to this contract:
+
+* Both pixels carry equal, settled photocurrents from before ``rst_n`` rises until ``cal_done``
+  rises. The pixel's time constant is about 6 us at 570 pA and falls as the light rises.
+* The slicer ignores ``out`` while ``cal_done`` is low.
+
+A reset during reception with unequal currents trims the signal out. For example, 800 pA
+against 570 pA leaves the output about 37 mV off midscale after the trim.
+
+Transfer
+--------
+
+.. image:: faglo_transfer.png
+
+With equal photocurrents the output stays at midscale from 10 pA to 1 uA. With the reference
+pixel at 570 pA, the output rises by about 330 mV a decade of signal at low light. The step for a doubling of
+the signal grows with the light level, because the pixel's diodes leave weak inversion above a
+few tens of nanoamperes.
+
+.. list-table:: Octave step at tt, signal from I to 2I, trim from a calibration at 570 pA
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - I
+     - 5 nA
+     - 50 nA
+     - 500 nA
+   * - Transistors
+     - 99 mV
+     - 111 mV
+     - 186 mV
+
+Dynamic behaviour
+-----------------
+
+.. image:: faglo_ac.png
+
+The bandwidth is set by the pixel's photodiode node, whose resistance falls as the photocurrent
+rises, and by the gain stage's closed-loop pole near 4.5 MHz. At 100 nA the bandwidth is at
+least 2.1 MHz. At 570 pA the pixel's time constant is about 6 us, so a step takes about 30 us
+to settle within 1 %.
+
+.. image:: faglo_noise.png
+
+The output noise is a ``.noise`` estimate at 100 nA in both pixels, including the shot noise of
+both photocurrents. ngspice has no periodic noise analysis, and the comparator is idle after the
+calibration, so the channel in operation is a static circuit.
+
+Figures
+-------
+
+The figures come from ``signoff run`` in one run of ``.ci/run`` on a clean clone, named below,
+at the four corners of the specification. tt is 3.3 V, 1.2 V and 27 C, ss_cold and ss_hot are
+3.0 V and 1.08 V at 0 C and 70 C, and ff_cold is 3.6 V and 1.32 V at 0 C. The source of each
+figure is the extracted core (both pixels, both columns and the gain stage, drawn and extracted,
+with the other blocks as schematics), the real-number model, or the SAR's own flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 9 9 9 9 20
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Source
+   * - Step after self-calibration, 400 to 800 pA
+     - at least 60 mV
+     - 98.7
+     - 88.6
+     - 109.8
+     - 91.8
+     - extracted, ``channel``
+   * - Calibration, clock cycles after reset
+     - at most 20
+     - 9
+     - 9
+     - 9
+     - 9
+     - extracted, ``channel``
+   * - Settled step after a trim search, mV
+     - at least 60 mV
+     - 98.7
+     - 88.6
+     - 109.8
+     - 91.8
+     - extracted, ``step``
+   * - Bandwidth at 100 nA, MHz
+     - at least 1 MHz
+     - 2.54
+     - 2.36
+     - 2.11
+     - 3.00
+     - extracted, ``ac``
+   * - Output noise, 100 Hz to 10 MHz, mV rms
+     - at most 1.5 mV
+     - 1.050
+     - 0.940
+     - 1.061
+     - 1.060
+     - extracted, ``noise`` (estimate)
+   * - Residual offset after trim, largest of 20 samples, mV
+     - at most 25 mV
+     - 10.2
+     - 9.1
+     - 8.7
+     - 12.1
+     - extracted, ``offset``
+   * - Untrimmed offset, one sigma of 20 samples, mV
+     - reported
+     - 16.9
+     - 16.6
+     - 16.5
+     - 17.4
+     - extracted, ``offset``
+   * - Gain stage phase margin, deg
+     - at least 60
+     - 94.6
+     - 99.1
+     - 97.1
+     - 90.8
+     - extracted, ``loop``
+   * - Supply power at 3.3 V, 1.2 V, 27 C, mW
+     - at most 0.9 mW
+     - 0.341
+     -
+     -
+     -
+     - extracted, ``power`` (SAR as kit cells)
+   * - Model step against the transistors, %
+     - at most 10 %
+     - 0.25
+     - 0.19
+     - 0.32
+     - 0.24
+     - model and extracted, ``model``
+
+The SAR's figures do not depend on the analog corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 10 20
+
+   * - Figure
+     - Limit
+     - Value
+     - Source
+   * - Failures of the self-checking SAR testbench around the model
+     - 0
+     - 0
+     - ``sar``
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     - ``sar``
+   * - Routing and antenna violations of the placed and routed SAR
+     - 0
+     - 0
+     - ``sar_flow``
+   * - Worst slack at the slow Liberty corner, 5 % derate
+     - at least 0 ns
+     - 0.299
+     - ``sar_flow``
+   * - Worst slack at the fast Liberty corner, 5 % derate
+     - at least 0 ns
+     - 0.126
+     - ``sar_flow``
+
+Channel model
+-------------
+
+``model/faglo_channel.sv`` is a real-number SystemVerilog model of the channel for system
+simulation. The ``model`` bench measures its parameters on the extracted core at a corner and
+writes them as a parameter file, which the model reads from ``+faglo_params=FILE``.
+``model/typical.params`` holds them for tt. The SAR's RTL runs unchanged against the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Part
+     - Equation
+   * - Pixel, at its column line
+     - ``col = level - slope ln(I / 1 nA) - knee_slope ln(1 + I / knee)``
+   * - Column follower
+     - ``F(col) = c0 + c1 col + c2 col^2``, the open-circuit output
+   * - Gain stage
+     - ``out = vmid + offset + gain (F(col_ref) - F(col_sig)) + code_step (32 - code)``, plus
+       ``half_step`` while ``cal_done`` is low
+   * - Poles
+     - each pixel ``pixel_capacitance`` times its own resistance ``-dcol/dI``, then one gain-stage
+       pole ``amp_tau``
+   * - Comparator
+     - decides ``out - vmid > comparator_offset`` at each rising ``cmp_clk`` and holds it
+   * - Noise
+     - seeded white samples of ``noise_rms`` every 50 ns, which is the ``.noise`` estimate over
+       100 Hz to 10 MHz at 100 nA
+
+The model does not clip, so it holds within the gain stage's linear range. It leaves out the
+DAC's nonlinearity and the pixels' mismatch, whose effects the ``offset`` bench and ``make
+dac-transfer`` cover on the transistors.
+
+Limitations
+-----------
+
+The process rates HV gates at 3.3 V. At the 3.6 V corner every HV gate that swings rail to rail,
+in the level shifters, the comparator's latch and the DAC switches, sees 3.6 V. Every such device
+keeps its rated minimum length (0.6 um NMOS, 0.5 um PMOS), but you must treat operation above
+3.3 V as outside the rating of the process.
+
+The photodiode is a current source beside 60 fF in every testbench, not a fitted junction model.
