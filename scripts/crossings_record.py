@@ -20,7 +20,7 @@ here. The block benches run through scripts/run_block.sh and pass on these crite
 | Bench      | Passes when |
 |------------|-------------|
 | level_up   | both delays under 20 ns, out and outb within 10 % of their rails, static current under 10 nA, margin of vddl above zero |
-| comparator | no wrong or lost decision in ten strobes (down to 0.5 mV), every decision within 490 ns of its strobe, kickback at most 2 mV |
+| comparator | no wrong or lost decision in ten strobes (down to 0.5 mV), every decision within 200 ns of its strobe, the input delay of the SAR flow's SDC, kickback at most 2 mV |
 | gain_step  | closed-loop gain within 1 % of 4, settled to 2.5 mV (half a code step) within 400 ns of both edges of an 80 mV step |
 | gain_loop  | phase margin at least 60 degrees, every saturated OTA device at least 100 mV beyond its saturation voltage |
 
@@ -54,7 +54,7 @@ def level_up(figures):
 BLOCKS = {
     "level_up": (level_up_summary.FIGURES, [level_up]),
     "comparator": (["errors", "t_dec_ns", "kickback_mv", "i_idle_ua"],
-                   [at_most("errors", 0), below("t_dec_ns", 490), at_most("kickback_mv", 2)]),
+                   [at_most("errors", 0), below("t_dec_ns", 200), at_most("kickback_mv", 2)]),
     "gain_step": (["gain", "step_mv", "settle_rise_ns", "settle_fall_ns", "settle_ns"],
                   [within("gain", 4, 0.01), at_most("settle_ns", 400)]),
     "gain_loop": (["phase_margin_deg", "unity_mhz", "dc_loop_db", "sat_margin_mv", "out_v"],

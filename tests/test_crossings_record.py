@@ -53,7 +53,8 @@ class BlockTest(unittest.TestCase):
         self.assertEqual(block("comparator", errors="1")[1], "errors over 0")
         self.assertEqual(block("comparator", kickback_mv="2.5")[1], "kickback_mv over 2")
         self.assertIsNone(block("comparator", kickback_mv="1.9")[1])
-        self.assertEqual(block("comparator", t_dec_ns="490")[1], "t_dec_ns not under 490")
+        self.assertEqual(block("comparator", t_dec_ns="200")[1], "t_dec_ns not under 200")
+        self.assertIsNone(block("comparator", t_dec_ns="199")[1])
 
     def test_level_up_uses_the_summary(self):
         text = (CASES / "level_up_tt.log").read_text()
