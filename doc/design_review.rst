@@ -29,7 +29,8 @@ cases C1 and C2. No limit of the specification was eased for any of them.
      - serious
      - ``cmp_clk`` is ``busy & ~clk`` with ``busy`` from a rising-edge register, so there is one
        strobe and one precharge in every cycle.
-     - SAR testbench (a comparator that holds between strobes, every code); ``channel`` waveform
+     - ``sar`` bench on the channel model (a comparator that holds between strobes, one strobe a
+       cycle, every code; rows sar_bench and sar_reset); ``channel`` waveform
        with six strobes and no seventh (rows calibration, function)
    * - R3
      - A comparator pair sized with the per-device mismatch coefficient has 3.5 mV sigma, not 2.5.
@@ -42,7 +43,8 @@ cases C1 and C2. No limit of the specification was eased for any of them.
      - Keeping a bit while ``out`` is above ``vmid`` truncates, leaving 0 to +1 LSB.
      - moderate
      - A half-unit sink on ``n`` is on while ``cal_done`` is low, so the search rounds.
-     - SAR testbench at every code boundary; ``offset`` bench (row offset)
+     - ``sar`` bench at every code with half a step of margin, on the model with its rounding
+       sink (row sar_bench); ``make calibration-record``; ``offset`` bench (row offset)
    * - R5
      - One 0.3/10 um unit at 25 nA has about 5.8 % current mismatch, 0.46 LSB sigma at the
        mid-code step.
@@ -229,3 +231,25 @@ repairs asked at the same reading. No limit was eased.
      - minor
      - The closed-loop pole of L6. The same crossing now gives 1.170 mV.
      - ``make crossings``, recorded in ``doc/records/crossings.txt``
+   * - M1
+     - The first model clipped ``out`` to a swing measured with 1 uA against 10 pA. With the OTA
+       bias starved, that overdriven point read 1.41 V at ss_hot, and the model calibrated to code
+       0 while the transistors trimmed normally.
+     - minor
+     - The model does not clip. Its range is the gain stage's linear range, which holds every
+       current of the records and the whole trim range.
+     - ``model`` bench; ``make transfer-record``
+   * - M2
+     - The crossed-corner record accepted comparator decisions up to 490 ns after the strobe,
+       while the SAR flow's SDC times ``cmp`` with 200 ns after the falling edge.
+     - minor
+     - The record holds each decision to 200 ns. The slowest decision over the crossings is
+       143 ns (ss_cold at 3.6 V).
+     - ``make crossings``, recorded in ``doc/records/crossings.txt``; ``sar_flow`` bench
+   * - M3
+     - The rounding sink, two unit stacks in series, adds 3.05 mV at tt, 0.55 of the 5.55 mV code
+       step, so a noiseless search leaves -3.05 to +2.50 mV instead of half a step either way.
+     - minor
+     - None. The residual budget holds half a step of 2.8 mV, and the worst residual of the
+       ``offset`` bench is under half of its 25 mV limit.
+     - ``make calibration-record``; ``offset`` bench (row offset)

@@ -48,12 +48,21 @@ and `offset`, and as kit cells at transistor level in `power`.
 | Gain stage phase margin | at least 60 deg | 94.6 | 99.1 | 97.1 | 90.8 | `loop` |
 | Supply power at 3.3 V, 1.2 V, 27 C | at most 0.9 mW | 0.341 | | | | `power` |
 | Gain stage phase margin, core configuration | at least 60 deg | 94.6 | 99.1 | 97.1 | 90.8 | `loop` |
+| Model step against the transistors | at most 10 % | 0.25 | 0.19 | 0.32 | 0.24 | `model` |
+| SAR testbench failures around the model | 0 | 0 | | | | `sar` |
+| SAR unknown outputs after reset | 0 | 0 | | | | `sar` |
+| SAR routing and antenna violations | 0 | 0 | | | | `sar_flow` |
+| SAR worst slack, slow Liberty corner, 5 % derate | at least 0 ns | 0.299 | | | | `sar_flow` |
+| SAR worst slack, fast Liberty corner, 5 % derate | at least 0 ns | 0.126 | | | | `sar_flow` |
 
-Every figure of the table is from the extracted core with the other blocks as schematics.
-`signoff` prints "met on the schematic" for them because the channel configuration is of kind
-`models`, but the `faglo_core` in each run's `cells.spice` is the extraction of the GDS. Both
-stretch rows are met at every corner. The model row and the SAR's bench and flow rows have no
-figure yet.
+Every transistor figure of the table is from the extracted core with the other blocks as
+schematics. `signoff` prints "met on the schematic" for them because the channel configuration
+is of kind `models`, but the `faglo_core` in each run's `cells.spice` is the extraction of the
+GDS. Both stretch rows are met at every corner. The model row compares the real-number model's
+step, with parameters that the `model` bench measures on the same netlist at each corner, with
+the transistors' settled step. The SAR rows do not depend on the analog corner and are printed
+at tt. `sar` runs the SAR's RTL against the model in Icarus, and `sar_flow` places and routes it
+with the kit's stock OpenROAD flow and times it at the slow and fast Liberty corners.
 
 The schematic figures beside the extracted ones, from `signoff sim` with and without
 `--schematic` on commit af734e3, are these (tt, ss_cold, ss_hot, ff_cold unless named):
@@ -105,7 +114,9 @@ The project needs the sign-off command `signoff`, which judges every figure agai
 specification's limits at every corner. Only a run whose last line is SIGNOFF PASS is signed
 off. It also needs ngspice 45 with d_cosim, Verilator, Yosys with `read_slang`, Icarus Verilog,
 KLayout's Python module (in `$PYTHON_EXE`), Magic and Netgen (which `signoff` calls for LVS and
-extraction), Python 3 and the IHP SG13G2 PDK under `$PDK_ROOT`.
+extraction), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy, and
+the IHP SG13G2 PDK under `$PDK_ROOT`. `make plots` installs matplotlib from PyPI into
+`build/venv`.
 
 Run the main job, the whole channel at the typical corner, which prints the step and the
 calibration cycles:
@@ -121,8 +132,21 @@ Run the tests as CI does (build from source, the whole sign-off run of every con
 .ci/run
 ```
 
-The recorded targets `make crossings`, `make dac-transfer` and `make level-up-check` run longer
-sweeps outside CI and write their results to `doc/records/`.
+The datasheet is `doc/datasheet.rst`. Longer runs outside CI are make targets that write their
+results, failures too, to `doc/records/`:
+
+| Target | Record |
+|---|---|
+| `make crossings` | crossed corners of supply, temperature and passives (`crossings.txt`) |
+| `make dac-transfer` | DAC transfer over all 64 codes, 20 mismatch samples at tt and ss_cold (`dac_transfer.txt`) |
+| `make level-up-check` | level shifter at its worst crossing with mismatch (`level_up.txt`) |
+| `make power-up` | settling of the DAC bias and of `out` after a supply ramp at tt, ss_cold and ff_cold (`power_up_*.txt`) |
+| `make calibration-record` | the model's calibration over 2000 seeded channel and comparator offsets (`calibration.txt`) |
+| `make transfer-record` | the model's output from 10 pA to 1 uA and its octave steps (`transfer.txt`) |
+
+`make model-params` measures the model's typical parameters into `model/typical.params`, which
+the SAR bench and the model records read. `make sar-flow` runs the SAR's flow alone into
+`build/sar_flow`, and `make plots` draws the datasheet's plots into `doc/`.
 
 ## Ports
 
@@ -169,8 +193,10 @@ process rates. Every such device keeps its rated minimum length (0.6 um NMOS, 0.
 |---|---|
 | `spice/` | one subcircuit a file; `faglo_analog` is the analog top |
 | `rtl/` | the SAR and its d_cosim wrapper |
+| `model/` | the real-number channel model, its step testbench and its typical parameters |
+| `flow/` | the SAR's OpenROAD design configuration, SDC and flow hooks |
 | `layout/` | the drawing script of the core and its picture renderer |
-| `benches/` | sign-off testbenches and their figure script; `benches/blocks/` holds block testbenches |
+| `benches/` | sign-off testbenches and their figure script; `benches/blocks/` holds block testbenches, `benches/model/` the model bench's decks and the model records' testbenches, `benches/sar/` the SAR's testbench |
 | `signoff/` | the channel and drawn-core configurations, their copies of the locked limits and the pending list |
 | `mk/`, `scripts/` | make fragments, the crossed-corner configuration, synthesis, the block runner and record writers |
 | `tests/` | the project's own tests (`tests/run.sh`) and the planted faults (`tests/faults/`) |
