@@ -337,6 +337,19 @@ The SAR's figures do not depend on the analog corner:
      - 0.126
      - ``sar_flow``
 
+.. image:: faglo_offset.png
+
+The offsets are from a ``signoff run`` of the channel configuration on commit 60359c1, whose
+circuits are those of the table's run. Its ss_hot sample 11 stopped when the d_cosim library was
+rebuilt under it, and was run again alone with the same seed. Samples 1 to 10 of that rerun
+gave the same figures as the first run.
+
+.. image:: faglo_core_layout.png
+
+The core measures 52.3 x 440.6 um. The ten rppd units lie in one row with a dummy at each end,
+the pixels are mirrored side by side, and the followers, the column current sources and sinks
+and the OTA input pair are common-centroid rows.
+
 Channel model
 -------------
 
