@@ -182,9 +182,9 @@ Transfer
 .. image:: faglo_transfer.png
 
 With equal photocurrents the output stays at midscale from 10 pA to 1 uA. With the reference
-pixel at 570 pA, the output rises by about 330 mV a decade of signal at low light. The step for a doubling of
-the signal grows with the light level, because the pixel's diodes leave weak inversion above a
-few tens of nanoamperes.
+pixel at 570 pA, the output rises by about 330 mV a decade of signal at low light. The step for
+a doubling of the signal grows with the light level, because the pixel's diodes leave weak
+inversion above a few tens of nanoamperes.
 
 .. list-table:: Octave step at tt, signal from I to 2I, trim from a calibration at 570 pA
    :header-rows: 1
@@ -198,6 +198,10 @@ few tens of nanoamperes.
      - 99 mV
      - 111 mV
      - 186 mV
+   * - Model (``make transfer-record``)
+     - 99.4 mV
+     - 111.4 mV
+     - 186.3 mV
 
 Dynamic behaviour
 -----------------
@@ -218,11 +222,12 @@ calibration, so the channel in operation is a static circuit.
 Figures
 -------
 
-The figures come from ``signoff run`` in one run of ``.ci/run`` on a clean clone, named below,
-at the four corners of the specification. tt is 3.3 V, 1.2 V and 27 C, ss_cold and ss_hot are
-3.0 V and 1.08 V at 0 C and 70 C, and ff_cold is 3.6 V and 1.32 V at 0 C. The source of each
-figure is the extracted core (both pixels, both columns and the gain stage, drawn and extracted,
-with the other blocks as schematics), the real-number model, or the SAR's own flow.
+The figures come from ``signoff run`` in the run of ``.ci/run`` on a clean clone of commit
+1a87684 on 2026-12-20, at the four corners of the specification. tt is 3.3 V, 1.2 V and 27 C,
+ss_cold and ss_hot are 3.0 V and 1.08 V at 0 C and 70 C, and ff_cold is 3.6 V and 1.32 V at 0 C.
+The source of each figure is the extracted core (both pixels, both columns and the gain stage,
+drawn and extracted, with the other blocks as schematics), the real-number model, or the SAR's
+own flow.
 
 .. list-table::
    :header-rows: 1
@@ -340,9 +345,9 @@ The SAR's figures do not depend on the analog corner:
 .. image:: faglo_offset.png
 
 The offsets are from a ``signoff run`` of the channel configuration on commit 60359c1, whose
-circuits are those of the table's run. Its ss_hot sample 11 stopped when the d_cosim library was
-rebuilt under it, and was run again alone with the same seed. Samples 1 to 10 of that rerun
-gave the same figures as the first run.
+circuits are those of the table's run and which gave the same worst residuals. Its ss_hot sample
+11 stopped when the d_cosim library was rebuilt under it, and was run again alone with the same
+seed. Samples 1 to 10 of that rerun gave the same figures as the first run.
 
 .. image:: faglo_core_layout.png
 
