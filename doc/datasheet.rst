@@ -385,7 +385,10 @@ writes them as a parameter file, which the model reads from ``+faglo_params=FILE
      - seeded white samples of ``noise_rms`` every 50 ns, which is the ``.noise`` estimate over
        100 Hz to 10 MHz at 100 nA
 
-The model does not clip, so it holds within the gain stage's linear range. It leaves out the
+The ``model`` bench writes ``comparator_offset`` as zero, because the comparator's two inputs
+see the same impedance and its offset is that of its pair's mismatch, about 2.5 mV sigma. Set it
+to study that mismatch, as ``make calibration-record`` does. The model does not clip, so it
+holds within the gain stage's linear range. It leaves out the
 DAC's nonlinearity and the pixels' mismatch, whose effects the ``offset`` bench and ``make
 dac-transfer`` cover on the transistors.
 

@@ -201,3 +201,22 @@ the counts from the route stage's metrics. The metrics give only the worst slack
 corners together, so the bench times each Liberty corner in its own OpenSTA session on the
 final database and its extraction. OpenSTA times no output delay on a port that carries a
 generated clock, so ``cmp_clk`` gets only its load.
+
+Release after power-up
+----------------------
+
+The DAC's bias line ``vbu`` drives the gates of its 129 unit stacks from a 1 uA reference, so it
+settles with a time constant of about 0.8 us after the supplies. Until then the unit current is
+low, and a code away from 32 is in error, while at code 32 the error cancels against the
+centring sink on the same line. At codes 0 and 63 ``out`` comes within a quarter of a code step
+of its final value 4.2 to 4.8 us after a 4 us ramp over tt, ss_cold and ff_cold (``make
+power-up``), so the datasheet asks for 5 us between settled supplies and the release of
+``rst_n``. These runs hold the code fixed. A power-up with the SAR running was not simulated.
+
+Noise at the model's decisions
+------------------------------
+
+The model adds its whole output noise, 1.05 mV rms at tt, at every strobe. Over the 2000 cases of
+``make calibration-record``, 11 to 15 % of the searches end one code away from the noiseless
+search, so the worst rounding error is about one code step (5.4 mV) instead of half. The
+comparator sees only the noise within its own bandwidth, so this overstates the effect.
