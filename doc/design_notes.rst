@@ -218,5 +218,6 @@ Noise at the model's decisions
 
 The model adds its whole output noise, 1.05 mV rms at tt, at every strobe. Over the 2000 cases of
 ``make calibration-record``, 11 to 15 % of the searches end one code away from the noiseless
-search, so the worst rounding error is about one code step (5.4 mV) instead of half. The
-comparator sees only the noise within its own bandwidth, so this overstates the effect.
+search, so the worst rounding error is about one code step (5.4 mV) instead of half. The model's
+comparator takes one sample of the whole output noise, and no filtering by the comparator's own
+input was modelled or simulated.
