@@ -87,8 +87,8 @@ traced these moves to the wiring of the photodiode nodes and of the OTA's inner 
 each rppd body again as a floating net, but in this layout that net couples only about 0.08 fF
 to its own resistor's ends, so it moved the phase margin by 0.05 degrees.
 
-The rows still open, and the parts not built yet, are listed with their reasons in
-`signoff/pending`. The crossed corners (slow and cold at 3.6 V, fast and hot at 3.0 V, and the
+No row is open, so `signoff/pending` is empty. A row that misses stands there with its reason
+until it is met. The crossed corners (slow and cold at 3.6 V, fast and hot at 3.0 V, and the
 passives against the transistors) are run by `make crossings` and recorded in
 `doc/records/crossings.txt`. The DAC transfer over all 64 codes with 20 mismatch samples at tt
 and ss_cold is run by `make dac-transfer` and recorded in `doc/records/dac_transfer.txt`.
