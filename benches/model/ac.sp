@@ -25,29 +25,24 @@ setplot noise2
 let noise_level = onoise_total
 echo "noise_rms = $&noise_level"
 
-* Measure the response at 100 nA
+* Measure the corner at 100 nA and at 5 nA, where the pixel pole leads
+* The gain from the column is read at 100 nA. The shot-noise resistors carry no
+* current, so they stay in.
 op
 let col_level = v(col_sig)
 echo "col_100n = $&col_level"
-ac dec 40 1k 100meg
-let response = vdb(out)
-meas ac gain_low find response at=1k
-let edge = gain_low - 3
-meas ac corner_100n when response=edge fall=1
-let col_gain = mag(v(out)/v(col_sig))
-let col_gain_low = col_gain[0]
-echo "col_gain_100n = $&col_gain_low"
-echo "corner_100n = $&corner_100n"
-
-* Measure the response at 5 nA, where the pixel pole leads
-* The shot-noise resistors carry no current, so they stay in.
-alter isig dc = 5n
-alter iref dc = 5n
-ac dec 40 1k 100meg
-let response = vdb(out)
-meas ac gain_low find response at=1k
-let edge = gain_low - 3
-meas ac corner_5n when response=edge fall=1
-echo "corner_5n = $&corner_5n"
+foreach level 100n 5n
+  alter isig dc = $level
+  alter iref dc = $level
+  ac dec 40 1k 100meg
+  let response = vdb(out)
+  meas ac gain_low find response at=1k
+  let edge = gain_low - 3
+  meas ac corner when response=edge fall=1
+  echo "corner_$level = $&corner"
+  let col_gain = mag(v(out)/v(col_sig))
+  let col_gain_low = col_gain[0]
+  echo "col_gain_$level = $&col_gain_low"
+end
 .endc
 .end

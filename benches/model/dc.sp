@@ -39,36 +39,26 @@ let vmid_level = v(vmid)
 echo "centre_out = $&out_level"
 echo "vmid = $&vmid_level"
 
-* Step the code by 32
-set code = 16
-foreach k 0 1 2 3 4 5
-  let level = $high*(floor($code/2^$k) - 2*floor($code/2^($k + 1)))
-  alter vt$k dc = $&level
-end
-op
-let out_level = v(out)
-echo "code16_out = $&out_level"
-set code = 48
-foreach k 0 1 2 3 4 5
-  let level = $high*(floor($code/2^$k) - 2*floor($code/2^($k + 1)))
-  alter vt$k dc = $&level
-end
-op
-let out_level = v(out)
-echo "code48_out = $&out_level"
-
 * Turn the rounding sink on at code 32
-set code = 32
-foreach k 0 1 2 3 4 5
-  let level = $high*(floor($code/2^$k) - 2*floor($code/2^($k + 1)))
-  alter vt$k dc = $&level
-end
 alter vcd dc = 0
 op
 let out_level = v(out)
 echo "rounding_out = $&out_level"
+alter vcd dc = $high
+
+* Step the code by 32
+foreach code 16 48
+  foreach k 0 1 2 3 4 5
+    let level = $high*(floor($code/2^$k) - 2*floor($code/2^($k + 1)))
+    alter vt$k dc = $&level
+  end
+  op
+  let out_level = v(out)
+  echo "code{$code}_out = $&out_level"
+end
 
 * Search the code as the SAR does, rounding sink on
+alter vcd dc = 0
 set code = 0
 foreach weight 32 16 8 4 2 1
   let trial_value = $code + $weight

@@ -76,6 +76,26 @@ module faglo_calibration_tb;
         return text;
     endfunction
 
+    // Standard deviation from a sum and a sum of squares
+    function automatic real spread(real sum, real squares, int count);
+        real variance;
+        variance = squares / count - (sum / count) * (sum / count);
+        return $sqrt(variance > 0.0 ? variance : 0.0);
+    endfunction
+
+    // Write one histogram, its bins centred on zero
+    task automatic write_histogram(string title, int counts [], real width);
+        int largest;
+        largest = 1;
+        foreach (counts[i])
+            largest = counts[i] > largest ? counts[i] : largest;
+        $fdisplay(record, "  %-15s  cases", title);
+        foreach (counts[i])
+            $fdisplay(record, "  %5.1f to %5.1f  %5d  %s",
+                      1.0e3 * width * (i - counts.size() / 2), 1.0e3 * width * (i + 1 - counts.size() / 2),
+                      counts[i], bar(counts[i], largest));
+    endtask
+
     // Calibrate once and average the output after cal_done
     task automatic calibrate(real offset, real comparator_offset,
                              output int cycles, output int code, output real residual);
@@ -113,8 +133,8 @@ module faglo_calibration_tb;
     task automatic run_set(string name, string law, int cases, real offset_spread, real comparator_spread,
                            int offset_seed, int comparator_seed, int noise_seed);
         int  cycle_count [0:LIMIT_CYCLES + 10];
-        int  residual_histogram [RESIDUAL_BINS];
-        int  rounding_histogram [ROUNDING_BINS];
+        int  residual_histogram [] = new [RESIDUAL_BINS];
+        int  rounding_histogram [] = new [ROUNDING_BINS];
         int  excess_count [2][EXCESS_BINS];
         real excess_sum [2][EXCESS_BINS];
         real excess_residual [2][EXCESS_BINS];
@@ -128,8 +148,6 @@ module faglo_calibration_tb;
         real worst_offset = 0.0, worst_comparator = 0.0;
 
         foreach (cycle_count[i]) cycle_count[i] = 0;
-        foreach (residual_histogram[i]) residual_histogram[i] = 0;
-        foreach (rounding_histogram[i]) rounding_histogram[i] = 0;
         for (int side = 0; side < 2; side++) begin
             for (int i = 0; i < EXCESS_BINS; i++) begin
                 excess_count[side][i] = 0;
@@ -259,38 +277,23 @@ module faglo_calibration_tb;
         $fdisplay(record, "In range, %0d cases. The rounding error is the residual less the comparator offset.", in_range);
         if (in_range > 0) begin
             real mean, sigma;
-            int  largest;
 
             $fdisplay(record, "The first and last rows of each histogram also hold the cases beyond them.");
             mean = residual_sum / in_range;
-            sigma = $sqrt(residual_squares / in_range - mean * mean > 0.0 ? residual_squares / in_range - mean * mean : 0.0);
+            sigma = spread(residual_sum, residual_squares, in_range);
             $fdisplay(record, "  residual        mean %7.3f mV  sigma %6.3f mV  worst %8.3f mV",
                       1.0e3 * mean, 1.0e3 * sigma, 1.0e3 * residual_worst);
             mean = rounding_sum / in_range;
-            sigma = $sqrt(rounding_squares / in_range - mean * mean > 0.0 ? rounding_squares / in_range - mean * mean : 0.0);
+            sigma = spread(rounding_sum, rounding_squares, in_range);
             $fdisplay(record, "  rounding error  mean %7.3f mV  sigma %6.3f mV  worst %8.3f mV", 1.0e3 * mean,
                       1.0e3 * sigma, 1.0e3 * rounding_worst);
             $fdisplay(record, "  The worst residual is case %0d, with offset %.3f mV and comparator offset %.3f mV.",
                       worst_case, 1.0e3 * worst_offset, 1.0e3 * worst_comparator);
             $fdisplay(record, "  %0d cases ended one code from the noiseless search.", off_by_one);
             $fdisplay(record, "");
-            $fdisplay(record, "  residual mV      cases");
-            largest = 1;
-            foreach (residual_histogram[i])
-                largest = residual_histogram[i] > largest ? residual_histogram[i] : largest;
-            foreach (residual_histogram[i])
-                $fdisplay(record, "  %5.1f to %5.1f  %5d  %s",
-                          1.0e3 * RESIDUAL_BIN * (i - RESIDUAL_BINS / 2), 1.0e3 * RESIDUAL_BIN * (i + 1 - RESIDUAL_BINS / 2),
-                          residual_histogram[i], bar(residual_histogram[i], largest));
+            write_histogram("residual mV", residual_histogram, RESIDUAL_BIN);
             $fdisplay(record, "");
-            $fdisplay(record, "  rounding mV      cases");
-            largest = 1;
-            foreach (rounding_histogram[i])
-                largest = rounding_histogram[i] > largest ? rounding_histogram[i] : largest;
-            foreach (rounding_histogram[i])
-                $fdisplay(record, "  %5.1f to %5.1f  %5d  %s",
-                          1.0e3 * ROUNDING_BIN * (i - ROUNDING_BINS / 2), 1.0e3 * ROUNDING_BIN * (i + 1 - ROUNDING_BINS / 2),
-                          rounding_histogram[i], bar(rounding_histogram[i], largest));
+            write_histogram("rounding mV", rounding_histogram, ROUNDING_BIN);
         end
         $fdisplay(record, "");
 
