@@ -194,10 +194,10 @@ inversion above a few tens of nanoamperes.
      - 5 nA
      - 50 nA
      - 500 nA
-   * - Transistors
-     - 99 mV
-     - 111 mV
-     - 186 mV
+   * - Transistors (``model`` bench, extracted core)
+     - 99.5 mV
+     - 111.6 mV
+     - 186.3 mV
    * - Model (``make transfer-record``)
      - 99.4 mV
      - 111.4 mV

@@ -180,7 +180,9 @@ repairs asked at the same reading. No limit was eased.
      - minor
      - The model's pixel law adds a second log term above a knee current, fitted to a sweep from
        10 pA to 1 uA on the extracted core, within 0.065 mV rms at every corner.
-     - ``model`` bench; ``make transfer-record``, recorded in ``doc/records/transfer.txt``
+     - ``model`` bench, which prints the transistors' octave steps at every corner (99.5, 111.6
+       and 186.3 mV at tt); ``make transfer-record``, recorded in ``doc/records/transfer.txt``
+       (99.4, 111.4 and 186.3 mV from the model)
    * - W8
      - Magic adds each rppd body again as a floating net, which in a probe layout moved the
        phase margin at ff_cold by about 10 degrees.

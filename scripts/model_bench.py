@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ["dc", "ac"]
 BENCH_FILES = ["fixture.spice", "supplies.spice", "code32.spice"]
 DC_FIGURES = ["centre_out", "vmid", "code16_out", "code48_out", "rounding_out",
-              "trimmed_code", "step_400_out", "step_800_out"]
+              "trimmed_code", "step_400_out", "step_800_out", "octave_5n", "octave_50n", "octave_500n"]
 AC_FIGURES = ["noise_rms", "col_100n", "col_gain_100n", "corner_100n", "corner_5n"]
 MODEL_FIGURES = ["cal_cycles", "trimmed_code", "model_step_mv"]
 SPICE_FAILURE = re.compile(r"^(Error|ERROR)|Timestep too small|simulation\(s\) aborted", re.M)
@@ -128,6 +128,8 @@ def main():
     print(f"pixel_capacitance_ff = {1e15 * parameters['pixel_capacitance']:.2f}")
     print(f"amp_tau_ns = {1e9 * parameters['amp_tau']:.2f}")
     print(f"law_rms_mv = {max(fit['sig_law_rms_mv'], fit['ref_law_rms_mv']):.4f}")
+    for level in ("5n", "50n", "500n"):
+        print(f"transistor_octave_{level}_mv = {dc['octave_' + level]:.3f}")
     print(f"transistor_step_mv = {transistor_step:.4f}")
     print(f"model_step_mv = {model['model_step_mv']:.4f}")
     print(f"step_error_pct = {error:.3f}")

@@ -93,5 +93,23 @@ alter vsigbase dc = $level_800
 op
 let out_level = v(out)
 echo "step_800_out = $&out_level"
+
+* Step the signal pixel by an octave from equal currents
+alter eref gain = 0
+foreach level 5n 50n 500n
+  let decade_low = log10($level/10p)
+  let decade_high = log10(2*$level/10p)
+  set low_decade = "$&decade_low"
+  set high_decade = "$&decade_high"
+  alter vrefbase dc = $low_decade
+  alter vsigbase dc = $low_decade
+  op
+  let out_low = v(out)
+  set low_out = "$&out_low"
+  alter vsigbase dc = $high_decade
+  op
+  let octave = 1000*(v(out) - $low_out)
+  echo "octave_$level = $&octave"
+end
 .endc
 .end

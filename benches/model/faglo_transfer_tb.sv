@@ -14,8 +14,9 @@ module faglo_transfer_tb;
     localparam int  OCTAVES             = 3;
 
     // Octave steps of the transistors at tt, in mV
+    // These are the transistor_octave figures of the model bench on the extracted core.
     real octave_current [OCTAVES] = '{5e-9, 50e-9, 500e-9};
-    real transistor_step [OCTAVES] = '{99.0, 111.0, 186.0};
+    real transistor_step [OCTAVES] = '{99.47, 111.56, 186.33};
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -169,14 +170,14 @@ module faglo_transfer_tb;
 
         // Step the signal pixel by an octave from equal currents
         $fdisplay(record, "Octave step, I to 2I in the signal pixel from I in both, mV");
-        $fdisplay(record, "  I         model   transistors at tt, about   difference");
+        $fdisplay(record, "  I         model   transistors at tt   difference");
         for (int i = 0; i < OCTAVES; i++) begin
             real step;
 
             settle(octave_current[i], octave_current[i], low);
             settle(2.0 * octave_current[i], octave_current[i], high);
             step = 1.0e3 * (high - low);
-            $fdisplay(record, "  %-7s  %6.1f   %25.0f  %9.1f %%", current_text(octave_current[i]), step,
+            $fdisplay(record, "  %-7s  %6.1f   %17.2f  %9.1f %%", current_text(octave_current[i]), step,
                       transistor_step[i],
                       100.0 * (step - transistor_step[i]) / transistor_step[i]);
             if (!(step > 0.0))
