@@ -121,11 +121,11 @@ repairs asked at the same reading. No limit was eased.
        whose mismatch the kit scales by its whole area, so an ``offset`` sample takes about a
        minute instead of three. No sample, corner or settling margin was dropped. The long
        single runs (``power``, then ``channel``) start first. In the clean-clone CI run of
-       commit 1a87684 the 80 ``offset`` samples on the extracted core took 103 CPU minutes,
-       ``channel`` 7.5, ``power`` 6.2, the SAR flow about 2 (99 s on two threads), ``model`` 1.5 and
-       every other bench under 1, and the whole run took 21 minutes on 8 cores (78 CPU minutes
-       for the samples and 15.6 minutes in the run of commit 9e2bd70, before the model, the SAR
-       benches and the flow were added). The fingered DAC
+       commit 62aae22 the 80 ``offset`` samples on the extracted core took 103 CPU minutes,
+       ``channel`` 7.9, ``power`` 5.8, the SAR flow about 2 (100 s on two threads), ``model`` 1.9
+       and every other bench under 1, and the whole run took 20.6 minutes on 8 cores (78 CPU
+       minutes for the samples and 15.6 minutes in the run of commit 9e2bd70, before the model,
+       the SAR benches and the flow were added). The fingered DAC
        shows 15 to 25 % less DNL spread than separate unit stacks, because the kit draws its
        width term once a device (``make dac-transfer``, design notes).
      - The CPU time of each bench, recorded with every clean-clone CI run

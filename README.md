@@ -29,10 +29,10 @@ from `vddl` (1.08 to 1.32 V), over 0 to 70 C.
 The core (both pixels, both column followers and the gain stage) is drawn, and every row of the
 channel configuration simulates its extraction. The other blocks are schematics with estimated
 wire loads. The figures below were printed by `signoff run` in the run of `.ci/run` on a clean
-clone of commit 1a87684 on 2026-12-20, at the corners of the specification (tt is 3.3 V,
+clone of commit 62aae22 on 2026-12-20, at the corners of the specification (tt is 3.3 V,
 1.2 V, 27 C, ss_cold and ss_hot are 3.0 V, 1.08 V at 0 C and 70 C, ff_cold is 3.6 V, 1.32 V,
 0 C). That run ended SIGNOFF PASS for both configurations, with every row met and all four
-planted faults caught, in 21 minutes on 8 cores. The SAR runs as Verilated RTL in d_cosim in
+planted faults caught, in 20.6 minutes on 8 cores. The SAR runs as Verilated RTL in d_cosim in
 `channel` and `offset`, and as kit cells at transistor level in `power`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
