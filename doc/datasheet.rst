@@ -194,7 +194,7 @@ inversion above a few tens of nanoamperes.
      - 5 nA
      - 50 nA
      - 500 nA
-   * - Transistors (``model`` bench, extracted core)
+   * - Transistors (``model`` bench, extracted core, run of 62aae22)
      - 99.5 mV
      - 111.6 mV
      - 186.3 mV
