@@ -197,9 +197,9 @@ for index in (9, 1):
 # Place the lead capacitors side by side in the same orientation
 # Top plates (n, p) leave upwards on TopMetal1, bottom plates (fb, vmid)
 # through a Metal5 tab.
-CAP_Y, CAP_TOP = -17.0, -8.5
-place("cmim", -19.0, CAP_Y, w="17u", l="8.5u")    # xleadn, n to fb
-place("cmim", 2.0, CAP_Y, w="17u", l="8.5u")      # xleadp, p to vmid
+CAP_Y, CAP_TOP = -16.0, -8.5
+place("cmim", -19.0, CAP_Y, w="17u", l="7.5u")    # xleadn, n to fb
+place("cmim", 2.0, CAP_Y, w="17u", l="7.5u")      # xleadp, p to vmid
 for net, exit_x in (("n", -6.0), ("p", 6.0)):
     box("TopMetal1", exit_x - 1.0, CAP_TOP - 1.5, exit_x + 1.0, -5.73)
     stack(exit_x, -6.55, "Metal3", "TopMetal1")

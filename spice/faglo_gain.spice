@@ -22,11 +22,12 @@ xr2p4 p3 vmid vss rppd w=2u l=309.3u
 * Lead capacitors across R2
 * About 110 fF cancels the pole of the resistors' own substrate capacitance
 * (R2 is a distributed line and n also carries the OTA's gate capacitance).
-* They are twice that, about 220 fF, so that R2 and the capacitor also place
-* a closed-loop pole near 4.5 MHz. It holds the output noise to 10 MHz under
-* 1.2 mV rms while the bandwidth at 100 nA stays above 2 MHz.
-xleadn n fb cap_cmim w=17u l=8.5u
-xleadp p vmid cap_cmim w=17u l=8.5u
+* They are about 195 fF, so that R2 and the capacitor also place a
+* closed-loop pole near 5 MHz. It holds the output noise to 10 MHz under
+* 1.2 mV rms while the bandwidth at 100 nA stays above 2 MHz. The 220 fF
+* before gave 2.00 MHz at ss_hot once the pixels' gate switches were drawn.
+xleadn n fb cap_cmim w=17u l=7.5u
+xleadp p vmid cap_cmim w=17u l=7.5u
 
 xota n p out ib vdd vss faglo_ota
 
