@@ -11,11 +11,11 @@
 + trim5 trim4 trim3 trim2 trim1 trim0 search sleep cmp_clk cmp vdd vddl vss
 
 * Channel core
-* The loop is closed here, so fb is a separate core pin only for the loop bench.
-XCORE pd_sig pd_ref sel_n col_sig col_ref vmid n p out out ib vbp vbn hold holdb vdd vss faglo_core
+* The loop is closed here through the feedback switch below, so fb is a separate core pin.
+XCORE pd_sig pd_ref sel_n col_sig col_ref vmid_leg n p out fb ib vbp vbn hold holdb vdd vss faglo_core
 
 * Bias
-XBIAS ibias vbn vbp ib vbu asleep awake vdd vss faglo_bias
+XBIAS ibias vbn vbp ib vbu bias_off bias_on vdd vss faglo_bias
 
 * Level shifters to vdd
 XL5 trim5 t5 tb5 vddl vdd vss faglo_level_up
@@ -40,5 +40,29 @@ XCMP out vmid strobe awake cmp vdd vddl vss faglo_comparator
 * Wires from the gain stage to the comparator and on to the SAR
 XWO out vss cparasitic c=20f
 XWC cmp vss cparasitic c=10f
+
+* Bias clamps after the pixel hold
+* The clamps follow sleep only once hold has risen, so that every gate switch is open before a
+* bias line moves. The fall of sleep releases them at once, so the bias is back before hold falls.
+xpark_pa bias_on asleep vdd vdd sg13_hv_pmos w=1u l=0.5u
+xpark_pb bias_on hold vdd vdd sg13_hv_pmos w=1u l=0.5u
+xpark_na bias_on asleep park vss sg13_hv_nmos w=1u l=0.6u
+xpark_nb park hold vss vss sg13_hv_nmos w=1u l=0.6u
+xpark_n bias_off bias_on vss vss sg13_hv_nmos w=1u l=0.6u
+xpark_p bias_off bias_on vdd vdd sg13_hv_pmos w=2u l=0.5u
+
+* Feedback switch, and the signal leg held at midscale while asleep
+* Asleep the OTA's output stage keeps its gate charge and pulls out towards vss, which would
+* drag the signal leg and its column line down while the reference leg stays at vmid. The switch
+* parts the leg from out and the shunt holds it at vmid, so both legs and both column lines
+* move alike. Holding out itself at vmid would feed the output stage about 7 uA from vmid.
+xfeed_n out bias_on fb vss sg13_hv_nmos w=4u l=0.6u
+xfeed_p out bias_off fb vdd sg13_hv_pmos w=8u l=0.5u
+xrest fb bias_off vmid vss sg13_hv_nmos w=1u l=0.6u
+
+* Matching switch in the reference leg, always on
+* Both R2 strings then carry the same series resistance, about 1 kohm.
+xleg_n vmid vdd vmid_leg vss sg13_hv_nmos w=4u l=0.6u
+xleg_p vmid vss vmid_leg vdd sg13_hv_pmos w=8u l=0.5u
 
 .ends faglo_analog
