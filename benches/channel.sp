@@ -19,7 +19,7 @@ IREF pd_ref 0 570p
 
 .control
 save v(clk) v(out) v(vmid) v(cal_done) v(rst_n) v(cmp_clk) v(cmp) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 10n 160u 0 10n
+tran 10n 160u 0 100n
 meas tran t_release when v(rst_n)=0.6 rise=1
 meas tran t_done when v(cal_done)=0.6 rise=1
 meas tran out_400 avg v(out) from=95u to=100u

@@ -30,7 +30,7 @@ IREF pd_ref 0 570p
 
 .control
 save v(clk) v(out) v(vmid) v(cal_done) v(rst_n) v(cmp_clk) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 10n 20u 0 10n
+tran 10n 20u 0 100n
 
 * Time the second search
 meas tran t_release when v(rst_n)=0.6 rise=2

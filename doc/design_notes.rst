@@ -550,3 +550,34 @@ The library writes a preprocessed module of a fixed name to the temporary folder
 after the import, and the two layout faults rebuild the GDS at the same time, so one build
 removed the other's file. Each layout build now runs with a temporary folder of its own, and
 two runs of the configuration in a row passed.
+
+Run time of the transient benches
+---------------------------------
+
+A clean-clone run of ``.ci/run`` took 43 minutes and 227 CPU-minutes on 8 cores, 127 of them
+in the 80 ``offset`` samples. A profile of ``offset`` tt sample 1 (``rusage all`` and the time
+points of the run) showed where the time went. About 85 % of it was device evaluation, and the
+run took 7126 time points:
+
+* Outside the search, 118 points a microsecond, set by the 10 ns step limit that every bench
+  with the SAR had since the ``restart`` stop, although nothing regenerates there.
+* Inside the search, about 600 points a microsecond. Each clock edge and each strobe took 90
+  to 230 points within 20 ns, at steps of 4 to 10 ps, because ngspice tightens ``trtol`` from
+  7 to 1 whenever XSPICE devices are present.
+* The windows before the release of ``rst_n`` (3 us) and after ``cal_done`` (10.5 us) were
+  longer than the figures need. ``out`` is within 0.4 uV of its reset level 0.5 us after the
+  start, within 2 uV of its trimmed level 2 us after ``cal_done``, and within 2 uV of its level
+  at 100 nA 3 us after the step.
+
+Three changes followed:
+
+* The 10 ns limit now holds only while ``search`` is high. ``benches/clock.spice`` drives two
+  small capacitors, which nothing else sees, with offset sine waves at 7 MHz while ``search``
+  is high, and their truncation check holds the step to 7 to 10 ns there. The decks let the
+  step grow to 100 ns outside the search, which gives 36 points a microsecond, most of them at
+  the clock's breakpoints.
+* ``benches/clock.spice`` sets ``xtrtol=7``, so the truncation check stays at ngspice's
+  default with the SAR in d_cosim. The strobe guard still holds the step to a few nanoseconds
+  through each regeneration, and the search takes about 350 points a microsecond.
+* ``offset`` releases ``rst_n`` at 1 us, reads the trimmed level over 11.5 to 12.5 us, steps
+  both pixels to 100 nA at 12.5 us and ends at 16.5 us, instead of 22 us.
