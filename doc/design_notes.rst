@@ -581,3 +581,41 @@ Three changes followed:
   through each regeneration, and the search takes about 350 points a microsecond.
 * ``offset`` releases ``rst_n`` at 1 us, reads the trimmed level over 11.5 to 12.5 us, steps
   both pixels to 100 nA at 12.5 us and ends at 16.5 us, instead of 22 us.
+
+Bandwidth stretch after the gate switches
+-----------------------------------------
+
+Once the pixels' gate switches and their dummies were drawn on ``pd``, the extracted core gave
+1.99992 MHz at ss_hot against the 2 MHz stretch limit. The capacitance they add to ``pd`` is
+the switch's own junction and the dummy that takes back its charge, and both are needed for the
+wake-up, so the bandwidth was recovered in the gain stage instead. The lead capacitors had been
+sized at about 220 fF for the noise stretch limit, which the extracted core met with 12.5 %
+margin at ss_hot (1.050 mV). At 17 x 7.5 um (about 195 fF) the closed-loop pole of R2 and the
+capacitor moves from about 4.5 to about 5 MHz, and the noise keeps 10 % margin. On the schematic at ss_hot this took the bandwidth from
+2.140 to 2.272 MHz and the noise from 1.075 to 1.106 mV.
+
+The capacitors keep their top edge in the drawing, so nothing else moved. ``signoff run
+signoff/core.toml`` passed with both of its faults caught, the lead capacitor fault's hunks
+refreshed. On the extracted core the four corners (tt, ss_cold, ss_hot, ff_cold) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before (220 fF)
+     - After (195 fF)
+   * - Bandwidth, MHz
+     - 2.398, 2.249, 2.000, 2.821
+     - 2.529, 2.392, 2.112, 2.968
+   * - Output noise, mV
+     - 1.037, 0.930, 1.050, 1.046
+     - 1.066, 0.958, 1.080, 1.074
+   * - Phase margin, degrees
+     - 94.5, 99.1, 97.1, 90.8
+     - 92.7, 98.3, 95.4, 88.5
+   * - Settled step, mV
+     - 98.72, 88.62, 109.79, 91.81
+     - 98.72, 88.62, 109.79, 91.81
+
+The figures before are from the clean-clone run of e30ef4d, and those after from ``signoff sim``
+of ``step``, ``ac``, ``noise`` and ``loop`` on commit 4afdc7c.
