@@ -11,6 +11,14 @@
 VPD pd_source 0 0
 RPD pd_source pd 100
 
+* Sample out at 10 ns or less through the search
+* The spike and settling measures below read out between samples, so two offset sine waves on
+* capacitors that nothing else sees hold the step to 7 to 9.5 ns while search is high.
+BSAMPLEA sample_a 0 V = v(search_in)*(2 + sin(2*pi*7e6*time))
+CSAMPLEA sample_a 0 1p
+BSAMPLEB sample_b 0 V = v(search_in)*(2 + cos(2*pi*7e6*time))
+CSAMPLEB sample_b 0 1p
+
 * Photocurrents
 * Both pixels sit at 570 pA while the SAR trims, then the signal pixel steps
 * to 400 pA for 80 us and to 800 pA for 60 us, over ten time constants at each level.

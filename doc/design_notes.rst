@@ -571,16 +571,29 @@ run took 7126 time points:
 
 Three changes followed:
 
-* The 10 ns limit now holds only while ``search`` is high. ``benches/clock.spice`` drives two
-  small capacitors, which nothing else sees, with offset sine waves at 7 MHz while ``search``
-  is high, and their truncation check holds the step to 7 to 10 ns there. The decks let the
-  step grow to 100 ns outside the search, which gives 36 points a microsecond, most of them at
-  the clock's breakpoints.
+* The 10 ns limit was lifted. The decks let the step grow to 100 ns, which gives 36 points a
+  microsecond outside the search, most of them at the clock's breakpoints.
 * ``benches/clock.spice`` sets ``xtrtol=7``, so the truncation check stays at ngspice's
-  default with the SAR in d_cosim. The strobe guard still holds the step to a few nanoseconds
-  through each regeneration, and the search takes about 350 points a microsecond.
+  default with the SAR in d_cosim, and the search takes about 350 points a microsecond.
 * ``offset`` releases ``rst_n`` at 1 us, reads the trimmed level over 11.5 to 12.5 us, steps
   both pixels to 100 nA at 12.5 us and ends at 16.5 us, instead of 22 us.
+
+A first cut held the step to 10 ns while ``search`` was high, through a pair of offset sine
+waves on capacitors that nothing else sees, and kept the RC guard at the strobes. tt sample 1
+then took 3644 time points instead of 7126. The 16 samples compared with the earlier settings
+(the first four at each corner) gave the same residuals to 1 uV and the same untrimmed offsets
+to 15 uV, and 79 of the 80 samples ran through, but ff_cold sample 16 stopped with "timestep too
+small" 31.5 ns into the first strobe. Its untrimmed offset is about 1 uV, so the first decision
+regenerates from almost no overdrive. The RC guard had been tuned at ``trtol=1``: at the
+default check its capacitor held the step to a few nanoseconds for only about 10 ns after the
+edge, against about 60 ns before.
+
+The RC guard was replaced by a pair of sine waves at 14 MHz, on while ``cmp_clk`` is high,
+which holds the step to 3.5 to 4.7 ns through the whole strobe. That is at most the step that
+the RC guard gave from 20 ns after the edge at ``trtol=1``, and it also holds through a late
+regeneration, which the RC guard did not. ff_cold sample 16 then ran through. The 10 ns limit
+through the search was dropped, because nothing regenerates while ``cmp_clk`` is low, and tt
+sample 1 took 3690 time points with the same figures to 1 uV.
 
 Bandwidth stretch after the gate switches
 -----------------------------------------

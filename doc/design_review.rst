@@ -20,7 +20,7 @@ cases C1 and C2. No limit of the specification was eased for any of them.
        14 MHz in the feedback factor. At ff_cold the phase margin falls from 65 to about 45 degrees.
      - serious
      - MIM lead capacitors across both R2, matched in the two legs. About 110 fF cancels the
-       pole; they are about 220 fF so that they also place a closed-loop pole near 4.5 MHz.
+       pole; they are about 195 fF so that they also place a closed-loop pole near 5 MHz.
      - ``loop`` bench at every corner on the extracted core (row stability in both
        configurations)
    * - R2
@@ -285,11 +285,10 @@ stood. Each case below was shown with a failing case. No limit was eased.
        regeneration, and the first Newton iterate of the next step was NaN at every node, so
        each shorter retry failed too. ngspice names no device for a NaN, and the kit's MOS
        model has no voltage limiting. As a simulator matter, every transient bench with the
-       SAR includes ``benches/clock.spice``, which selects KLU, and limits its step to 10 ns.
-       ``offset`` samples at ff_cold still stopped the same way, so each latch node of the
-       comparator carries 5 fF of estimated wiring instead of 2 fF, and the same include holds
-       the step to a few nanoseconds for about 100 ns after each strobe edge through an RC on a
-       copy of the comparator clock, outside the channel.
+       SAR includes ``benches/clock.spice``, which selects KLU and holds the step to 3.5 to
+       4.7 ns while ``cmp_clk`` is high and to 10 ns while ``search`` is high, through the
+       truncation check of capacitors that nothing else sees, outside the channel. Each latch
+       node of the comparator carries 5 fF of estimated wiring instead of 2 fF.
      - ``restart`` bench at every corner (code, cycles and residual after the second
        release); every transient bench at every corner in the sign-off run
    * - W10
