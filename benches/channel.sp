@@ -11,6 +11,14 @@
 VPD pd_source 0 0
 RPD pd_source pd 100
 
+* Sample out at 10 ns or less through the search
+* The spike and settling measures below read out between samples, so two offset sine waves on
+* capacitors that nothing else sees hold the step to 7 to 9.5 ns while search is high.
+BSAMPLEA sample_a 0 V = v(search_in)*(2 + sin(2*pi*7e6*time))
+CSAMPLEA sample_a 0 1p
+BSAMPLEB sample_b 0 V = v(search_in)*(2 + cos(2*pi*7e6*time))
+CSAMPLEB sample_b 0 1p
+
 * Photocurrents
 * Both pixels sit at 570 pA while the SAR trims, then the signal pixel steps
 * to 400 pA for 80 us and to 800 pA for 60 us, over ten time constants at each level.
@@ -19,7 +27,7 @@ IREF pd_ref 0 570p
 
 .control
 save v(clk) v(out) v(vmid) v(cal_done) v(rst_n) v(cmp_clk) v(cmp) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 10n 160u 0 10n
+tran 10n 160u 0 100n
 meas tran t_release when v(rst_n)=0.6 rise=1
 meas tran t_done when v(cal_done)=0.6 rise=1
 meas tran out_400 avg v(out) from=95u to=100u

@@ -550,3 +550,85 @@ The library writes a preprocessed module of a fixed name to the temporary folder
 after the import, and the two layout faults rebuild the GDS at the same time, so one build
 removed the other's file. Each layout build now runs with a temporary folder of its own, and
 two runs of the configuration in a row passed.
+
+Run time of the transient benches
+---------------------------------
+
+A clean-clone run of ``.ci/run`` took 43 minutes and 227 CPU-minutes on 8 cores, 127 of them
+in the 80 ``offset`` samples. A profile of ``offset`` tt sample 1 (``rusage all`` and the time
+points of the run) showed where the time went. About 85 % of it was device evaluation, and the
+run took 7126 time points:
+
+* Outside the search, 118 points a microsecond, set by the 10 ns step limit that every bench
+  with the SAR had since the ``restart`` stop, although nothing regenerates there.
+* Inside the search, about 600 points a microsecond. Each clock edge and each strobe took 90
+  to 230 points within 20 ns, at steps of 4 to 10 ps, because ngspice tightens ``trtol`` from
+  7 to 1 whenever XSPICE devices are present.
+* The windows before the release of ``rst_n`` (3 us) and after ``cal_done`` (10.5 us) were
+  longer than the figures need. ``out`` is within 0.4 uV of its reset level 0.5 us after the
+  start, within 2 uV of its trimmed level 2 us after ``cal_done``, and within 2 uV of its level
+  at 100 nA 3 us after the step.
+
+Three changes followed:
+
+* The 10 ns limit was lifted. The decks let the step grow to 100 ns, which gives 36 points a
+  microsecond outside the search, most of them at the clock's breakpoints.
+* ``benches/clock.spice`` sets ``xtrtol=7``, so the truncation check stays at ngspice's
+  default with the SAR in d_cosim, and the search takes about 350 points a microsecond.
+* ``offset`` releases ``rst_n`` at 1 us, reads the trimmed level over 11.5 to 12.5 us, steps
+  both pixels to 100 nA at 12.5 us and ends at 16.5 us, instead of 22 us.
+
+A first cut held the step to 10 ns while ``search`` was high, through a pair of offset sine
+waves on capacitors that nothing else sees, and kept the RC guard at the strobes. tt sample 1
+then took 3644 time points instead of 7126. The 16 samples compared with the earlier settings
+(the first four at each corner) gave the same residuals to 1 uV and the same untrimmed offsets
+to 15 uV, and 79 of the 80 samples ran through, but ff_cold sample 16 stopped with "timestep too
+small" 31.5 ns into the first strobe. Its untrimmed offset is about 1 uV, so the first decision
+regenerates from almost no overdrive. The RC guard had been tuned at ``trtol=1``: at the
+default check its capacitor held the step to a few nanoseconds for only about 10 ns after the
+edge, against about 60 ns before.
+
+The RC guard was replaced by a pair of sine waves at 14 MHz, on while ``cmp_clk`` is high,
+which holds the step to 3.5 to 4.7 ns through the whole strobe. That is at most the step that
+the RC guard gave from 20 ns after the edge at ``trtol=1``, and it also holds through a late
+regeneration, which the RC guard did not. ff_cold sample 16 then ran through. The 10 ns limit
+through the search was dropped, because nothing regenerates while ``cmp_clk`` is low, and tt
+sample 1 took 3690 time points with the same figures to 1 uV.
+
+Bandwidth stretch after the gate switches
+-----------------------------------------
+
+Once the pixels' gate switches and their dummies were drawn on ``pd``, the extracted core gave
+1.99992 MHz at ss_hot against the 2 MHz stretch limit. The capacitance they add to ``pd`` is
+the switch's own junction and the dummy that takes back its charge, and both are needed for the
+wake-up, so the bandwidth was recovered in the gain stage instead. The lead capacitors had been
+sized at about 220 fF for the noise stretch limit, which the extracted core met with 12.5 %
+margin at ss_hot (1.050 mV). At 17 x 7.5 um (about 195 fF) the closed-loop pole of R2 and the
+capacitor moves from about 4.5 to about 5 MHz, and the noise keeps 10 % margin. On the schematic at ss_hot this took the bandwidth from
+2.140 to 2.272 MHz and the noise from 1.075 to 1.106 mV.
+
+The capacitors keep their top edge in the drawing, so nothing else moved. ``signoff run
+signoff/core.toml`` passed with both of its faults caught, the lead capacitor fault's hunks
+refreshed. On the extracted core the four corners (tt, ss_cold, ss_hot, ff_cold) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before (220 fF)
+     - After (195 fF)
+   * - Bandwidth, MHz
+     - 2.398, 2.249, 2.000, 2.821
+     - 2.529, 2.392, 2.112, 2.968
+   * - Output noise, mV
+     - 1.037, 0.930, 1.050, 1.046
+     - 1.066, 0.958, 1.080, 1.074
+   * - Phase margin, degrees
+     - 94.5, 99.1, 97.1, 90.8
+     - 92.7, 98.3, 95.4, 88.5
+   * - Settled step, mV
+     - 98.72, 88.62, 109.79, 91.81
+     - 98.72, 88.62, 109.79, 91.81
+
+The figures before are from the clean-clone run of e30ef4d, and those after from ``signoff sim``
+of ``step``, ``ac``, ``noise`` and ``loop`` on commit 4afdc7c.
