@@ -11,6 +11,13 @@ LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
+# Wake-ups of the modes bench, signal pixel current in pA
+WAKE_SIGNALS = ("400", "800")
+
+# Largest drift of out over the half microsecond before a sleep
+SETTLED = 20e-6
+
+
 class FigureError(Exception):
     pass
 
@@ -88,22 +95,25 @@ def modes(values):
     period = values["clock_period"]
     if period <= 0:
         raise FigureError("the clock period must be positive")
-    if values["standby_current"] < 0:
-        raise FigureError("the supplies took in current while asleep")
-    cycles = []
-    for wake in ("equal", "400", "800"):
-        wait = values[f"t_done_{wake}"] - values[f"t_exit_{wake}"]
+    errors, cycles, drifts = [], [], []
+    for signal in WAKE_SIGNALS:
+        wait = values[f"t_done_{signal}"] - values[f"t_exit_{signal}"]
         if wait <= 0:
-            raise FigureError(f"cal_done rose before pd fell at the {wake} wake-up")
+            raise FigureError(f"cal_done rose before pd fell at the {signal} pA wake-up")
         cycles.append(math.ceil(wait / period - 1e-6))
+        errors.append(values[f"out_wake_{signal}"] - values[f"out_before_{signal}"])
+        drifts.append(values[f"out_second_{signal}"] - values[f"out_first_{signal}"])
+    drift = max(map(abs, drifts))
+    if drift > SETTLED:
+        raise FigureError(f"out drifted {1e6 * drift:.1f} uV in half a microsecond before a sleep")
     return {
-        "standby_ua": 1e6 * values["standby_current"],
-        "wake_error_mv": 1000 * larger_magnitude(values["out_wake_400"] - values["out_before_400"],
-                                                 values["out_wake_800"] - values["out_before_800"]),
-        "wake_equal_mv": 1000 * (values["out_wake_equal"] - values["out_before_equal"]),
+        "wake_error_mv": 1000 * larger_magnitude(*errors),
+        "wake_400_mv": 1000 * errors[0],
+        "wake_800_mv": 1000 * errors[1],
         "wake_cycles": max(cycles),
         "trim_range_mv": 1000 * min(values["out_code0"] - values["vmid_level"],
                                     values["vmid_level"] - values["out_code63"]),
+        "settle_drift_uv": 1e6 * drift,
     }
 
 
@@ -113,9 +123,10 @@ BENCHES = {
                 + [f"bit{bit}" for bit in range(6)]),
     "offset": (offset, ["out_reset", "vmid_reset", "out_10n", "vmid_10n", "out_100n", "vmid_100n"]),
     "power": (power, ["p_cal", "p_idle"]),
-    "modes": (modes, ["clock_period", "standby_current", "out_code0", "out_code63", "vmid_level"]
-              + [f"{name}_{wake}" for wake in ("equal", "400", "800")
-                 for name in ("out_before", "out_wake", "t_exit", "t_done")]),
+    "modes": (modes, ["clock_period", "vmid_level"]
+              + [f"out_code{code}" for code in (0, 63)]
+              + [f"{name}_{signal}" for signal in WAKE_SIGNALS
+                 for name in ("out_before", "out_first", "out_second", "out_wake", "t_exit", "t_done")]),
 }
 
 

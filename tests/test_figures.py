@@ -130,7 +130,7 @@ class PowerTest(unittest.TestCase):
             figures.power({"p_cal": 0.0, "p_idle": -1e-6})
 
 
-MODES_LOG = (Path(__file__).resolve().parent / "cases" / "modes" / "tt_unisolated.log").read_text()
+MODES_LOG = (Path(__file__).resolve().parent / "cases" / "modes" / "tt.log").read_text()
 
 
 def modes_figures(**changes):
@@ -142,17 +142,20 @@ def modes_figures(**changes):
 class ModesTest(unittest.TestCase):
     def test_known_run(self):
         result = modes_figures()
-        self.assertAlmostEqual(result["standby_ua"], 0.1626713, places=6)
-        self.assertAlmostEqual(result["wake_error_mv"], 33.955, places=3)
-        self.assertAlmostEqual(result["wake_equal_mv"], -1.526, places=3)
+        self.assertAlmostEqual(result["wake_error_mv"], 0.068, places=6)
+        self.assertAlmostEqual(result["wake_400_mv"], 0.068, places=6)
+        self.assertAlmostEqual(result["wake_800_mv"], 0.002, places=6)
         self.assertEqual(result["wake_cycles"], 12)
-        self.assertAlmostEqual(result["trim_range_mv"], 171.618, places=3)
+        self.assertAlmostEqual(result["trim_range_mv"], 172.402, places=6)
+        self.assertAlmostEqual(result["settle_drift_uv"], 7.0, places=6)
+        self.assertNotIn("standby_ua", result)
 
     def test_wake_error_in_both_orders(self):
         low = {"out_before_400": 1.45, "out_before_800": 1.55}
         self.assertAlmostEqual(modes_figures(**low, out_wake_400=1.452, out_wake_800=1.549)["wake_error_mv"], 2.0)
         self.assertAlmostEqual(modes_figures(**low, out_wake_400=1.449, out_wake_800=1.552)["wake_error_mv"], 2.0)
         self.assertAlmostEqual(modes_figures(**low, out_wake_400=1.447, out_wake_800=1.551)["wake_error_mv"], 3.0)
+        self.assertAlmostEqual(modes_figures(**low, out_wake_400=1.447, out_wake_800=1.551)["wake_400_mv"], -3.0)
 
     def test_trim_range_takes_the_smaller_side(self):
         self.assertAlmostEqual(modes_figures(out_code0=1.65, out_code63=1.30, vmid_level=1.5)["trim_range_mv"], 150.0)
@@ -162,19 +165,23 @@ class ModesTest(unittest.TestCase):
         self.assertLess(modes_figures(out_code0=1.33, out_code63=1.67, vmid_level=1.5)["trim_range_mv"], 0)
 
     def test_slowest_wake_counts(self):
-        self.assertEqual(modes_figures(t_done_400=1.8e-4)["wake_cycles"], 20)
-        self.assertEqual(modes_figures(t_done_equal=5.0201e-5 + 20.5e-6)["wake_cycles"], 21)
-
-    def test_standby_scales_to_microamperes(self):
-        self.assertAlmostEqual(modes_figures(standby_current=1.2e-6)["standby_ua"], 1.2)
+        exit_400 = figures.read_values(MODES_LOG, ["t_exit_400"])["t_exit_400"]
+        self.assertEqual(modes_figures(t_done_400=exit_400 + 19.5e-6)["wake_cycles"], 20)
+        self.assertEqual(modes_figures(t_done_800=exit_400 + 20.5e-6)["wake_cycles"], 21)
 
     def test_done_before_pd_falls_fails(self):
         with self.assertRaises(figures.FigureError):
-            modes_figures(t_done_800=2.0e-4)
+            modes_figures(t_done_800=1.0e-6)
 
-    def test_negative_standby_fails(self):
+    def test_unsettled_level_before_sleep_fails(self):
+        level = {"out_first_800": 1.37600, "out_second_800": 1.37603}
         with self.assertRaises(figures.FigureError):
-            modes_figures(standby_current=-1e-9)
+            modes_figures(**level)
+        level["out_second_800"] = 1.37597
+        with self.assertRaises(figures.FigureError):
+            modes_figures(**level)
+        level["out_second_800"] = 1.376015
+        self.assertAlmostEqual(modes_figures(**level)["settle_drift_uv"], 15.0, places=6)
 
     def test_missing_wake_fails(self):
         text = "\n".join(line for line in MODES_LOG.splitlines() if not line.startswith("out_wake_400"))
