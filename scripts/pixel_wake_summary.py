@@ -17,7 +17,7 @@ COLUMNS = [("out_error_mv_{signal}_10us", "err_10us", "{:9.3f}"),
 SIGNALS = ("400p", "800p")
 LIMIT_MV = 2.5
 
-TEXT = """faglo_core wake-up after 20 us of sleep, schematic core with faglo_bias and faglo_hold
+TEXT = """faglo_analog wake-up after 20 us of sleep, schematic with sleep from a source
 
 The errors are out against its settled value before sleep, in mV, 10, 12 and 15 us after
 sleep falls, with the signal pixel at 400 pA or 800 pA and the reference pixel at 570 pA.

@@ -1,55 +1,28 @@
 FAGLO pixel wake-up after sleep
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/spice/faglo_core.spice
-.include $ROOT/spice/faglo_bias.spice
-.include $ROOT/spice/faglo_level_up.spice
-.include $ROOT/spice/faglo_hold.spice
+.include $ROOT/spice/faglo_analog.spice
+.include $ROOT/benches/fixture.spice
 .option method=gear reltol=1e-4 noopiter
 
 .param t_sleep=5u
 .param t_wake=25u
 .param i_sig=400p
 
-* Supplies and midscale
-VVDD vdd 0 {vdd}
-VVDDL vddl 0 {vddl}
-VVMID vmid_source 0 1.5
-RVMID vmid_source vmid 100
-
-* Bias current from a PMOS mirror on vdd
-* Its reference has a supply of its own, so the mirror's output current is counted in vdd.
-VREFSUP refsup 0 {vdd}
-IREF mirror 0 10u
-XMREF mirror mirror refsup refsup sg13_hv_pmos w=20u l=2u
-XMOUT ibias mirror vdd vdd sg13_hv_pmos w=20u l=2u
-
-* Sleep from the logic, shifted to vdd
-VSLEEP sleep_logic 0 pwl(0 0 {t_sleep} 0 {t_sleep + 1n} {vddl} {t_wake} {vddl} {t_wake + 1n} 0)
-XBSLEEP sleep_in sleep_logic vddl 0 sg13g2_buf_2
-XLSLEEP sleep_in sleep sleepb vddl vdd 0 faglo_level_up
-
-* Hold timing and its wires to the core
-XHOLD sleep sleepb hold holdb vdd 0 faglo_hold
-XWHOLD hold 0 cparasitic c=20f
-XWHOLDB holdb 0 cparasitic c=20f
-
-
-* Photodiode junctions, column lines and row select
-CPDS pd_sig 0 60f
-CPDR pd_ref 0 60f
-XCOLS col_sig 0 cparasitic c=350f
-XCOLR col_ref 0 cparasitic c=350f
-RSEL sel_n 0 1k
+* Code 32 awake, with sleep from a source in place of the SAR
+VT5 trim5_in 0 {vddl}
+VT4 trim4_in 0 0
+VT3 trim3_in 0 0
+VT2 trim2_in 0 0
+VT1 trim1_in 0 0
+VT0 trim0_in 0 0
+VSR search_in 0 0
+VCC cmp_clk_in 0 0
+VCD cal_done_in 0 0
+VSL sleep_in 0 pwl(0 0 {t_sleep} 0 {t_sleep + 1n} {vddl} {t_wake} {vddl} {t_wake + 1n} 0)
 
 * Photocurrents
 ISIG pd_sig 0 {i_sig}
-IREF_PD pd_ref 0 570p
-
-* Core with the loop closed, and the bias
-XCORE pd_sig pd_ref sel_n col_sig col_ref vmid n p out out ib vbp vbn hold holdb vdd 0 faglo_core
-XBIAS ibias vbn vbp ib vbu sleep sleepb vdd 0 faglo_bias
-XWO out 0 cparasitic c=20f
-CSLICE out 0 0.5p
+IREF pd_ref 0 570p
 
 .csparam vdd_value={vdd}
 .csparam t_sleep_value={t_sleep}
@@ -65,30 +38,30 @@ let t_asleep = t_sleep_value + 10u
 foreach current 400p 800p
   alterparam i_sig = $current
   reset
-  save v(out) v(pd_sig) v(pd_ref) v(sleep) v(hold) v(xcore.in_sig) v(xcore.in_ref) i(vvdd)
-  save v(col_sig) v(vbp) v(vbn)
+  save v(out) v(pd_sig) v(pd_ref) v(xdut.asleep) v(xdut.hold) v(xdut.xcore.in_sig) v(xdut.xcore.in_ref) i(vvdd)
+  save v(col_sig) v(xdut.vbp) v(xdut.vbn)
   echo "pixel_wake: signal at $current, reference at 570p"
   tran 10n $&t_end 0 20n
 
   * Measure the settled levels before sleep
   meas tran out_before find v(out) at=$&t_before > /dev/null
-  meas tran in_sig_before find v(xcore.in_sig) at=$&t_before > /dev/null
-  meas tran in_ref_before find v(xcore.in_ref) at=$&t_before > /dev/null
+  meas tran in_sig_before find v(xdut.xcore.in_sig) at=$&t_before > /dev/null
+  meas tran in_ref_before find v(xdut.xcore.in_ref) at=$&t_before > /dev/null
   meas tran pd_sig_start find v(pd_sig) at=0 > /dev/null
   meas tran pd_sig_before find v(pd_sig) at=$&t_before > /dev/null
   let pd_sig_drift_uv = 1e6*(pd_sig_before - pd_sig_start)
 
   * Time the hold against the fall of sleep
-  meas tran sleep_fall when v(sleep)=$&half fall=1 > /dev/null
-  meas tran hold_fall when v(hold)=$&half fall=1 > /dev/null
+  meas tran sleep_fall when v(xdut.asleep)=$&half fall=1 > /dev/null
+  meas tran hold_fall when v(xdut.hold)=$&half fall=1 > /dev/null
   let hold_delay_us = (hold_fall - sleep_fall)*1e6
 
   * Check that the bias and the column line are back when the hold ends
   let t_hold_start = hold_fall - 10n
-  meas tran vbp_before find v(vbp) at=$&t_before > /dev/null
-  meas tran vbp_hold find v(vbp) at=$&t_hold_start > /dev/null
-  meas tran vbn_before find v(vbn) at=$&t_before > /dev/null
-  meas tran vbn_hold find v(vbn) at=$&t_hold_start > /dev/null
+  meas tran vbp_before find v(xdut.vbp) at=$&t_before > /dev/null
+  meas tran vbp_hold find v(xdut.vbp) at=$&t_hold_start > /dev/null
+  meas tran vbn_before find v(xdut.vbn) at=$&t_before > /dev/null
+  meas tran vbn_hold find v(xdut.vbn) at=$&t_hold_start > /dev/null
   meas tran col_before find v(col_sig) at=$&t_before > /dev/null
   meas tran col_hold find v(col_sig) at=$&t_hold_start > /dev/null
   let vbp_hold_mv = 1000*(vbp_hold - vbp_before)
@@ -114,8 +87,8 @@ foreach current 400p 800p
   foreach after 10 12 15
     let t_check = sleep_fall + $after*1u
     meas tran out_check find v(out) at=$&t_check > /dev/null
-    meas tran in_sig_check find v(xcore.in_sig) at=$&t_check > /dev/null
-    meas tran in_ref_check find v(xcore.in_ref) at=$&t_check > /dev/null
+    meas tran in_sig_check find v(xdut.xcore.in_sig) at=$&t_check > /dev/null
+    meas tran in_ref_check find v(xdut.xcore.in_ref) at=$&t_check > /dev/null
     let out_error = 1000*(out_check - out_before)
     let in_error = 4000*((in_ref_check - in_ref_before) - (in_sig_check - in_sig_before))
     echo "out_error_mv_{$current}_{$after}us = $&out_error"
@@ -129,7 +102,7 @@ foreach current 400p 800p
   echo "vbn_hold_mv_{$current} = $&vbn_hold_mv"
   echo "col_hold_mv_{$current} = $&col_hold_mv"
   echo "standby_na_{$current} = $&standby_na"
-  wrdata pixel_wake_{$current}.txt v(out) v(pd_sig) v(pd_ref) v(hold) v(sleep)
+  wrdata pixel_wake_{$current}.txt v(out) v(pd_sig) v(pd_ref) v(xdut.hold) v(xdut.asleep)
   destroy all
 end
 .endc
