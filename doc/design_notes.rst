@@ -632,3 +632,45 @@ refreshed. On the extracted core the four corners (tt, ss_cold, ss_hot, ff_cold)
 
 The figures before are from the clean-clone run of e30ef4d, and those after from ``signoff sim``
 of ``step``, ``ac``, ``noise`` and ``loop`` on commit 4afdc7c.
+
+Signal leg dragged down while asleep
+------------------------------------
+
+A sleep of 1 ms with code 32 loaded and equal currents left ``out`` 2.99 mV off at 100 pA and
+3.48 mV off at 10 pA when ``cal_done`` rose (extracted core, tt), against the 2.5 mV limit of the
+wake-up. The 20 us sleep of the benches had hidden it. Asleep the OTA's tail is cut, but the gate
+of its output NMOS keeps about 0.8 V and pulls ``out`` towards ``vss`` within about 20 us. The
+signal leg (R2 to ``n``, R1 to ``in_sig``) followed it, and ``col_sig`` fell about 0.33 V through
+the column follower's gate while ``col_ref`` fell about 0.07 V, because the reference leg ends at
+``vmid``. The two held follower gates therefore moved by different amounts, and the gate
+switches returned the difference to the photodiodes at wake-up. At 20 us the kick that the
+entry had left on the photodiodes had not yet decayed and cancelled part of it. The bias
+clamps also acted a few nanoseconds before the gate switches opened.
+
+Holding ``out`` at ``vmid`` with a switch brought the error to 0.13 mV, but the output NMOS then
+drew about 7 uA from ``vmid`` at tt, since nothing discharges its gate while asleep. The analog
+top now has a transmission gate between ``out`` and the core's ``fb`` pin, which opens while
+asleep, and a shunt that holds ``fb`` at ``vmid``. Both legs then end at ``vmid``, ``out`` falls as
+before with no current, and a matching transmission gate, always on, sits between ``vmid`` and
+the reference leg, so both R2 strings carry about 1 kohm more. The bias clamps and the input
+switch of ``faglo_bias`` follow a gate of ``sleep`` and ``hold``, so that they act only once
+every gate switch is open, and the fall of ``sleep`` releases them at once. The new devices sit
+at the end of ``faglo_analog``, so every seed keeps the draws of the existing devices.
+
+The same 1 ms sleep now leaves 0.15 mV at 100 pA and 0.21 mV at 10 pA. Awake at tt, the series
+resistance raised the step from 98.72 to 99.36 mV, the bandwidth from 2.529 to 2.539 MHz and the
+noise from 1.066 to 1.076 mV. ``make wake-record`` covers 10 pA to 1 uA at tt and ss_hot after
+1 ms, and longer sleeps at ff and 70 C.
+
+Settling before a sleep in the modes bench
+------------------------------------------
+
+The ``modes`` bench now wakes from loaded codes with the photocurrents present from the
+operating point, instead of settling the pixels for 60 us. A new code disturbs ``vbu``, which
+settles with a time constant of 0.78 us, and ``out`` is about 0.4 mV off 0.5 us after the load,
+so a reading just before a sleep at 4.2 us was still drifting by about 100 uV in half a
+microsecond. Each wake-up run now sleeps at 6.45 us, where the drift between the halves of the
+microsecond before is 5 to 8 uV, and ``benches/figures.py`` refuses a reading that drifts by
+more than 20 uV. The SAR in d_cosim also does not always come back from a ``reset`` of the
+circuit with its reset code (a second run started with code 0), so every run loads its code
+and nothing is read before the load.
