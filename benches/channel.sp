@@ -13,10 +13,10 @@ RPD pd_source pd 100
 
 * Sample out at 10 ns or less through the search
 * The spike and settling measures below read out between samples, so two offset sine waves on
-* capacitors that nothing else sees hold the step to 7 to 9.5 ns while search is high.
-BSAMPLEA sample_a 0 V = v(search_in)*(2 + sin(2*pi*7e6*time))
+* capacitors that nothing else sees hold the step to 7.1 to 9.5 ns while search is high.
+BSAMPLEA sample_a 0 V = v(search_in)*(2 + sin(2*pi*5.2e6*time))
 CSAMPLEA sample_a 0 1p
-BSAMPLEB sample_b 0 V = v(search_in)*(2 + cos(2*pi*7e6*time))
+BSAMPLEB sample_b 0 V = v(search_in)*(2 + cos(2*pi*5.2e6*time))
 CSAMPLEB sample_b 0 1p
 
 * Photocurrents

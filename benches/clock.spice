@@ -1,21 +1,21 @@
 * FAGLO bench clock
 
-* Solve with KLU at the default truncation check
+* Solve with KLU at a looser truncation check
 * ngspice tightens trtol from 7 to 1 whenever XSPICE devices are present, which held every
-* clock edge of the search to steps of a few picoseconds. The step limit below holds the steps
-* short where they are needed, so the default is kept.
-.option klu xtrtol=7
+* clock edge of the search to steps of a few picoseconds. At 7 a sample stopped on the clock
+* edge that raised cal_done, and at 3 it ran through.
+.option klu xtrtol=3
 
 * Step limit at the strobes
 * A pair of offset sine waves drives two capacitors that nothing else sees while cmp_clk is
-* high, and their truncation check holds ngspice's step to 3.5 to 4.7 ns there. A step that
+* high, and their truncation check holds ngspice's step to 3.5 to 4.6 ns there. A step that
 * grew to about 10 ns while the latch began to regenerate left its Jacobian close to singular,
 * the first Newton iterate of the next step was NaN at every node, and the step collapsed
 * ("timestep too small"). Nothing regenerates while cmp_clk is low, so the decks let the step
 * grow to 100 ns.
-BSTROBEA strobe_a 0 V = v(cmp_clk_in)*(2 + sin(2*pi*14e6*time))
+BSTROBEA strobe_a 0 V = v(cmp_clk_in)*(2 + sin(2*pi*10.5e6*time))
 CSTROBEA strobe_a 0 1p
-BSTROBEB strobe_b 0 V = v(cmp_clk_in)*(2 + cos(2*pi*14e6*time))
+BSTROBEB strobe_b 0 V = v(cmp_clk_in)*(2 + cos(2*pi*10.5e6*time))
 CSTROBEB strobe_b 0 1p
 
 * Clock through its source impedance, 2 ns edges

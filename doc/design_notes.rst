@@ -573,8 +573,9 @@ Three changes followed:
 
 * The 10 ns limit was lifted. The decks let the step grow to 100 ns, which gives 36 points a
   microsecond outside the search, most of them at the clock's breakpoints.
-* ``benches/clock.spice`` sets ``xtrtol=7``, so the truncation check stays at ngspice's
-  default with the SAR in d_cosim, and the search takes about 350 points a microsecond.
+* ``benches/clock.spice`` sets ``xtrtol``, so that the truncation check is looser than the
+  ``trtol=1`` that ngspice sets itself with the SAR in d_cosim. At 7, ngspice's own default,
+  the search took about 350 points a microsecond (the settings finally kept are below).
 * ``offset`` releases ``rst_n`` at 1 us, reads the trimmed level over 11.5 to 12.5 us, steps
   both pixels to 100 nA at 12.5 us and ends at 16.5 us, instead of 22 us.
 
@@ -593,7 +594,18 @@ which holds the step to 3.5 to 4.7 ns through the whole strobe. That is at most 
 the RC guard gave from 20 ns after the edge at ``trtol=1``, and it also holds through a late
 regeneration, which the RC guard did not. ff_cold sample 16 then ran through. The 10 ns limit
 through the search was dropped, because nothing regenerates while ``cmp_clk`` is low, and tt
-sample 1 took 3690 time points with the same figures to 1 uV.
+sample 1 took 3690 time points with the same figures to 1 uV. The 80 samples of the sign-off
+ran through with the worst residuals and the untrimmed spreads of the earlier run (6.9, 4.8,
+4.9 and 7.2 mV, 16.1, 16.0, 15.8 and 16.4 mV).
+
+Twenty fresh draws at ff_cold (``--seed 2``) then stopped one sample, 4.3 ns after the clock
+edge that raised ``cal_done``, where the last strobe ends, the rounding sink turns off and a
+trim bit changes together. ngspice named ``ibias`` as the node in trouble, but nothing moves
+there at that edge. The step had grown from 5 ps to 0.15 ns in the doubling that follows each
+breakpoint. The same deck ran through at ``trtol=1``, with a 10 ns limit throughout, and with
+``xtrtol=3``, so this too sits on the step history rather than in one device. The benches keep
+``xtrtol=3``, with the strobe limit retuned to 10.5 MHz for the same steps, at 4480 points for
+tt sample 1 against 3690 at 7 and 5839 at 1.
 
 Bandwidth stretch after the gate switches
 -----------------------------------------
