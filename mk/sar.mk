@@ -32,18 +32,19 @@ sar-flow:
 # is linked under that name. Verilator options follow "--" because ngspice
 # takes every dashed argument before it as its own. --x-initial-edge lets a
 # reset held low from time zero reach the flops before the first clock edge.
+# The clock gate's model shares the SAR's file, which DECLFILENAME would refuse.
 $(SAR_BUILD)/faglo_sar_cosim.so: $(SAR_COSIM) $(SAR_RTL) mk/sar.mk
 	@mkdir -p $(SAR_BUILD)
 	rm -rf $(SAR_BUILD)/faglo_sar_cosim_obj_dir $@
 	ln -sf $(abspath $(SAR_COSIM)) $(SAR_BUILD)/faglo_sar_cosim.v
-	cd $(SAR_BUILD) && ngspice vlnggen -- -Wall --x-initial-edge \
+	cd $(SAR_BUILD) && ngspice vlnggen -- -Wall -Wno-DECLFILENAME --x-initial-edge \
 	    --top-module faglo_sar_cosim faglo_sar_cosim.v $(abspath $(SAR_RTL))
 	test -f $@
 
 # Synthesise to kit cells
-$(SAR_BUILD)/faglo_sar_cells.json: $(SAR_RTL) scripts/synth_sar.tcl mk/sar.mk | sar-pdk
+$(SAR_BUILD)/faglo_sar_cells.json: $(SAR_RTL) scripts/synth_sar.tcl flow/faglo_sar/clock_gate_map.v mk/sar.mk | sar-pdk
 	@mkdir -p $(SAR_BUILD)
-	TMPDIR=/tmp yosys -q -l $(SAR_BUILD)/synth.log -c scripts/synth_sar.tcl
+	SAR_BUILD=$(SAR_BUILD) TMPDIR=/tmp yosys -q -l $(SAR_BUILD)/synth.log -c scripts/synth_sar.tcl
 	@sed -n '/Printing statistics/,/Chip area/p' $(SAR_BUILD)/synth.log | tail -n 20
 
 # Write the cells as a SPICE subcircuit

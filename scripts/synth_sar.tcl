@@ -3,12 +3,21 @@ yosys -import
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set build $root/build/sar
+if {[info exists ::env(SAR_BUILD)] && $::env(SAR_BUILD) ne ""} {
+    set build [file normalize $::env(SAR_BUILD)]
+}
 set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 file mkdir $build
 
 # Read the cell library and the RTL
 read_liberty -lib $liberty
-read_slang --threads 1 --top faglo_sar $root/rtl/faglo_sar.sv
+read_slang --threads 1 --top faglo_sar --blackboxed-module faglo_clock_gate $root/rtl/faglo_sar.sv
+hierarchy -check -top faglo_sar
+
+# Put the kit's clock gate in place of its model
+# The model is kept out of the generic logic, because a latch and an AND gate from the
+# library could glitch where the kit cell cannot.
+techmap -map $root/flow/faglo_sar/clock_gate_map.v
 hierarchy -check -top faglo_sar
 
 # Synthesise generic logic

@@ -167,31 +167,39 @@ module faglo_sar_tb;
         trim_changed = $realtime;
 
     // Check each strobe against the falling edge and the expected trial
+    // A power-up case scrambles the flops with watching low, and its strobes are not counted.
     always @(posedge cmp_clk) begin
         int target;
         int expected;
 
-        target   = clamp_code(needed);
-        expected = (target & ~((1 << (6 - run_strobes)) - 1)) | (1 << (5 - run_strobes));
-        check($time % 1000 == 0, "strobe starts away from a falling clock edge");
-        check(sleep === 1'b0 && edges >= sleep_fell_edge + wake_cycles,
-              $sformatf("strobe with sleep %b, %0d edges after sleep fell", sleep, edges - sleep_fell_edge));
-        check($realtime - trim_changed >= 400.0,
-              $sformatf("strobe %0.0f ns after a code change", $realtime - trim_changed));
-        if (run_strobes > 5)
-            check(1'b0, "more than six strobes in one calibration");
-        else if (targeted)
-            check(trim === 6'(expected),
-                  $sformatf("strobe %0d sees trial %b, expected %b", run_strobes + 1, trim, 6'(expected)));
-        strobed_trim = int'(trim);
-        strobes++;
-        run_strobes++;
+        if (watching) begin
+            target   = clamp_code(needed);
+            expected = (target & ~((1 << (6 - run_strobes)) - 1)) | (1 << (5 - run_strobes));
+            check($time % 1000 == 0, "strobe starts away from a falling clock edge");
+            check(sleep === 1'b0 && edges >= sleep_fell_edge + wake_cycles,
+                  $sformatf("strobe with sleep %b, %0d edges after sleep fell", sleep, edges - sleep_fell_edge));
+            check($realtime - trim_changed >= 400.0,
+                  $sformatf("strobe %0.0f ns after a code change", $realtime - trim_changed));
+            if (run_strobes > 5)
+                check(1'b0, "more than six strobes in one calibration");
+            else if (targeted)
+                check(trim === 6'(expected),
+                      $sformatf("strobe %0d sees trial %b, expected %b", run_strobes + 1, trim, 6'(expected)));
+            strobed_trim = int'(trim);
+            strobes++;
+            run_strobes++;
+        end
     end
 
     // Check that each strobe ends at a rising edge or at reset
     always @(negedge cmp_clk)
-        if (rst_n === 1'b1 && sleep !== 1'b1)
+        if (watching && rst_n === 1'b1 && sleep !== 1'b1)
             check($time % 1000 == 500, "strobe ends away from a rising clock edge");
+
+    // Check that the flops get no clock edge while pd is high
+    always @(posedge harness.sar.gated_clk)
+        if (watching)
+            check(pd !== 1'b1, "clock edge at the flops while pd is high");
 
     // Count strobes in each cycle, and check the held decision as the SAR reads it
     always @(posedge clk) begin
@@ -474,6 +482,117 @@ module faglo_sar_tb;
         trim_in = 6'(~code);
         check_hold(code, 1);
         finish_case($sformatf("load code %0d", code), done_edge - release_edge);
+    endtask
+
+    // Give every flop of the SAR an unknown or a random state, as after power-up
+    // reset_sync stays unknown in both, so that rst_n falling is an edge at reset_n too.
+    task automatic scramble_flops(bit unknown, int seed);
+        int value;
+
+        value = seed;
+        force harness.sar.reset_sync = 2'bxx;
+        if (unknown) begin
+            force harness.sar.load = 1'bx;
+            force harness.sar.sleep_sync = 2'bxx;
+            force harness.sar.wake_count = 'x;
+            force harness.sar.trim = 6'bxxxxxx;
+            force harness.sar.trial = 6'bxxxxxx;
+            force harness.sar.busy = 1'bx;
+            force harness.sar.done = 1'bx;
+            force harness.sar.kept = 1'bx;
+            force harness.sar.begun = 1'bx;
+            force harness.sar.clock_gate.enable_held = 1'bx;
+            #1;
+            release harness.sar.load;
+            release harness.sar.sleep_sync;
+            release harness.sar.wake_count;
+            release harness.sar.trim;
+            release harness.sar.trial;
+            release harness.sar.busy;
+            release harness.sar.done;
+            release harness.sar.kept;
+            release harness.sar.begun;
+            release harness.sar.clock_gate.enable_held;
+        end else begin
+            harness.sar.load = 1'($urandom(value));
+            harness.sar.sleep_sync = 2'($urandom);
+            harness.sar.wake_count = $bits(harness.sar.wake_count)'($urandom);
+            harness.sar.trim = 6'($urandom);
+            harness.sar.trial = 6'($urandom);
+            harness.sar.busy = 1'($urandom);
+            harness.sar.done = 1'b1;
+            harness.sar.kept = 1'b1;
+            harness.sar.begun = 1'b1;
+            harness.sar.clock_gate.enable_held = 1'($urandom);
+            #1;
+        end
+        release harness.sar.reset_sync;
+    endtask
+
+    // Power up from scrambled flops under the power-up rule and check the first calibration
+    // rst_n is held low and pd high for three cycles with the clock running, then released:
+    // pd first and rst_n after the wake (order 0), rst_n first and pd three cycles later
+    // (order 1), or both at once (order 2). With trim_load high the first calibration must
+    // load trim_in, otherwise it must be a full search.
+    task automatic power_up(bit unknown, int seed, int order, bit loading, int code);
+        string name;
+
+        name = $sformatf("power-up, %s flops, order %0d, %s %0d", unknown ? "unknown" : "random", order,
+                         loading ? "load" : "search", code);
+        watching = 1'b0;
+        @(negedge clk);
+        #(123.5);
+        rst_n = 1'bx;
+        pd = 1'bx;
+        trim_load = 1'bx;
+        trim_in = 6'bxxxxxx;
+        scramble_flops(unknown, seed);
+        #(200.0);
+        rst_n = 1'b0;
+        pd = 1'b1;
+        trim_load = loading;
+        trim_in = loading ? 6'(code) : 6'(~code);
+        strobes = 0;
+        run_strobes = 0;
+        search_strobe = 1'b0;
+        #0.01;
+        watching = 1'b1;
+        check(sleep === 1'b1 && trim === 6'b100000 && cal_done === 1'b0 && search === 1'b0 && cmp_clk === 1'b0,
+              $sformatf("%s: sleep %b trim %b cal_done %b search %b cmp_clk %b", name, sleep, trim, cal_done,
+                        search, cmp_clk));
+        prime(loading ? 63 - code : code);
+        stay_asleep(3, 32);
+        #(250.5);
+        if (order == 0) begin
+            prime(loading ? 63 - code : code);
+            lower_pd();
+            await_wake();
+            @(posedge clk);
+            #(300.5);
+            rst_n = 1'b1;
+        end else if (order == 1) begin
+            rst_n = 1'b1;
+            stay_asleep(3, 32);
+            #(100.5);
+            prime(loading ? 63 - code : code);
+            lower_pd();
+            await_wake();
+        end else begin
+            prime(loading ? 63 - code : code);
+            rst_n = 1'b1;
+            lower_pd();
+            await_wake();
+        end
+        if (loading) begin
+            await_done(later(release_edge + 4, sleep_fell_edge + wake_cycles), code, 0, name);
+            check_hold(code, 4);
+            trim_load = 1'b0;
+        end else begin
+            await_done(search_done_edge(), code, 6, name);
+            check_hold(code, 4);
+            check_residual();
+        end
+        finish_case(name, done_edge - pd_fell_edge);
     endtask
 
     initial begin
@@ -793,6 +912,7 @@ module faglo_sar_tb;
         finish_case("trim_load in a search", cycles);
 
         // Release a load with pd high, then wake
+        // The clock is gated while pd is high, so the code is loaded only after the wake-up.
         assert_reset();
         raise_pd();
         prime(2);
@@ -801,8 +921,7 @@ module faglo_sar_tb;
         stay_asleep(2, 32);
         #(450.5);
         rst_n = 1'b1;
-        stay_asleep(3, -1);
-        stay_asleep(4, 57);
+        stay_asleep(7, 32);
         #(120.5);
         lower_pd();
         await_wake();
@@ -830,6 +949,14 @@ module faglo_sar_tb;
         check_hold(6, 4);
         trim_load = 1'b0;
         finish_case("load released waking", done_edge - pd_fell_edge);
+
+        // Power up from unknown and from random flops in each order of release
+        for (int order = 0; order <= 2; order++) begin
+            power_up(1'b1, 0, order, 1'b0, 13 + 17 * order);
+            power_up(1'b1, 0, order, 1'b1, 59 - 21 * order);
+            power_up(1'b0, 11 + order, order, 1'b0, 42 - 15 * order);
+            power_up(1'b0, 23 + order, order, 1'b1, 7 + 9 * order);
+        end
 
         report();
     end

@@ -9,6 +9,13 @@ export VERILOG_FILES      = $(abspath $(SAR_FLOW_DIR)/../../rtl/faglo_sar.sv)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(SAR_FLOW_DIR)/faglo_sar.sdc
 
+# Put the kit's clock gate in place of the RTL's model
+# The model is left a black box when the RTL is read, and the canonicalisation hook maps it to
+# sg13g2_lgcp_1. The platform lists that cell as dont_use, which keeps synthesis and repair
+# from choosing it but leaves this instance in place.
+export SYNTH_BLACKBOXES       = faglo_clock_gate
+export SYNTH_CANONICALIZE_TCL = $(SAR_FLOW_DIR)/clock_gate.tcl
+
 # Repair at both Liberty corners
 # The platform's SLOW_LIB_FILES and FAST_LIB_FILES are the stdcell views at 1.08 V, 125 C
 # and 1.32 V, -40 C.

@@ -32,7 +32,9 @@ set_input_delay -clock clk -min $io_min [get_ports {rst_n trim_load trim_in[*]}]
 # pd sets the two sleep flops without a clock and its release is taken up by them as in a
 # reset synchroniser, because the second flop's input is already high when the set lets go.
 # The flops that read sleep can meet its rise at any time, and the edges after it see sleep
-# steady and overwrite them, so a timing check on that path would guard nothing.
+# steady and overwrite them, so a timing check on that path would guard nothing. pd also
+# enables the clock gate, whose latch takes it only while clk is low, so a fall of pd close to
+# a rising edge at worst holds that edge back from every flop at once.
 set_false_path -from [get_ports pd]
 
 # Constrain the trim word, cal_done, search and sleep against clk
