@@ -669,10 +669,18 @@ switch of ``faglo_bias`` follow a gate of ``sleep`` and ``hold``, so that they a
 every gate switch is open, and the fall of ``sleep`` releases them at once. The new devices sit
 at the end of ``faglo_analog``, so every seed keeps the draws of the existing devices.
 
-The same 1 ms sleep now leaves 0.15 mV at 100 pA and 0.21 mV at 10 pA. Awake at tt, the series
-resistance raised the step from 98.72 to 99.36 mV, the bandwidth from 2.529 to 2.539 MHz and the
-noise from 1.066 to 1.076 mV. ``make wake-record`` covers 10 pA to 1 uA at tt and ss_hot after
-1 ms, and longer sleeps at ff and 70 C.
+The same 1 ms sleep now leaves 0.15 mV at 100 pA and 0.21 mV at 10 pA, and every light level
+from 10 pA to 1 uA at tt and ss_hot stays within 0.34 mV (``make wake-record``). Awake, the
+series resistance raises the gain a little. At tt, ss_cold, ss_hot and ff_cold the step went
+from 98.72, 88.62, 109.79 and 91.81 mV to 99.36, 89.64, 111.09 and 92.22 mV, the bandwidth from
+2.529, 2.392, 2.112 and 2.968 MHz to 2.539, 2.399, 2.119 and 2.980 MHz, and the noise from 1.066,
+0.958, 1.080 and 1.074 mV to 1.076, 0.972, 1.095 and 1.081 mV. The ``loop`` bench builds its own
+top and does not contain the two transmission gates.
+
+Asleep, the held nodes drift by leakage. At ff, 70 C and 3.6 V the follower gates fall by about
+14 mV/ms and the column lines by about 17 mV/ms while the photodiodes hold, and the wake-up
+error grows by about 0.1 mV/ms. It reaches 2.5 mV after about 20 ms with 400 pA against 570 pA
+and after about 27 ms with 800 pA. At 3.0 V it stays within 2.5 mV for the 30 ms simulated.
 
 Settling before a sleep in the modes bench
 ------------------------------------------
@@ -686,3 +694,108 @@ microsecond before is 5 to 8 uV, and ``benches/figures.py`` refuses a reading th
 more than 20 uV. The SAR in d_cosim also does not always come back from a ``reset`` of the
 circuit with its reset code (a second run started with code 0), so every run loads its code
 and nothing is read before the load.
+
+Timestep too small in the SAR's cells
+-------------------------------------
+
+The synthesised SAR as kit cells, alone with a clock, a reset and a toggling ``cmp``, stopped
+with "timestep too small" at ``vddl`` at 2.5 us at ss_cold and at 3.5 us at tt, with KLU and a
+10 ns step as in the other transient benches. Every stop came on the step that first carried an
+input edge through the switching threshold of the gates behind it: from the edge's breakpoint
+ngspice took steps of 0.2 ns and 0.4 ns, and its next try of 0.8 ns went through the
+threshold. With 20 ns edges the first clock edge stopped, and with 0.2 ns edges the first
+step after a breakpoint stopped, later in the run.
+
+A copy of the kit's PSP 103, compiled from the kit's Verilog-A with a print of every bias beyond
+3 V, showed the cause. In the first Newton iterate of the failing step the clock inverter of
+every flop put its output about 2 V below ground, and the iterates after it reached several
+hundred volts at the nodes behind. The kit's MOS model has no voltage limiting, so a step that
+moves an inverter's input across its high-gain region throws the linearised stage far past the
+rails. That overshoot alone is recovered from: with the gate tunnelling current switched off in
+a copy of the model card (``swigate=0``), the same deck ran through 40 us at ss_cold, and a
+model without only the gate-to-channel part of that current ran through the 20 ns deck. With it,
+the gate-to-channel current overflows at such voltages, the matrix holds NaN (KLU then reports a
+singular matrix at whichever node it meets first, the slave node of a ``sg13g2_dfrbpq_1`` among
+them), and ngspice starts every shorter retry from that iterate, so the step collapses. Neither
+of these copies is used by any bench. Sparse instead of KLU, ``trtol=1``, ``maxord=1``, trap,
+``gmin=1e-10``, a 1 ns step limit, 1 fF from every node to ground (``cshunt``), an ideal or
+decoupled ``vddl``, a kit buffer on the clock, and a model without its induced gate noise node
+all still stopped.
+
+The decks with the SAR's cells include ``benches/sar/guard.spice``. While any input of the SAR
+lies between the rails, a pair of offset sine waves at 1.2 GHz drives two 1 pF capacitors that
+nothing else sees, and their truncation check holds the step to tens of picoseconds through the
+whole edge, from the breakpoint where it starts. A first guard with a tanh of each input around
+mid-rail let the step double from the breakpoint into the threshold and stopped at tt.
+``benches/sar/cells.sp`` runs the cells alone through the power-up rule, a trim load and a sleep
+in 8 us at every corner with the clock include of the other benches.
+
+Standby with the SAR's cells
+----------------------------
+
+The SAR's flops are clocked through the kit's clock gate ``sg13g2_lgcp_1``, enabled by ``pd``
+low, so that asleep they stop and the SAR draws leakage alone. The gate's latch opens while
+``clk`` is low, so the first rising edge after ``pd`` falls reaches every flop, and ``sleep``
+still falls at the second. The RTL holds a behavioural model of the gate in its own module
+(``faglo_clock_gate``), which ``scripts/synth_sar.tcl`` and the flow read as a black box and map
+to the kit cell through ``flow/faglo_sar/clock_gate_map.v``. Before the gate, 0.58 uA at tt and
+1.18 uA at ff_cold had been measured from the cells' ``vddl`` asleep with the clock running.
+
+``benches/standby.sp`` holds the analog top and the SAR's cells asleep from the operating point,
+with the clock running and 570 pA in both pixels, and averages the supply currents over two
+clock cycles. The SAR has a ``vddl`` of its own, so ``standby_sar_ua`` is its share and
+``standby_analog_ua`` that of ``vdd`` (with the bias mirror's output) and the analog top's
+``vddl`` (with the kit buffers). The asleep operating point needs ``rshunt``; 1 Tohm shunts carry
+about 3.7 nA in all at ff_cold, which the figures include, and with 10 Tohm the operating point
+failed at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``standby_ua``
+     - Analog top
+     - SAR
+   * - tt
+     - 0.041
+     - 0.005
+     - 0.036
+   * - ss_cold
+     - 0.015
+     - 0.003
+     - 0.012
+   * - ss_hot
+     - 0.023
+     - 0.004
+     - 0.019
+   * - ff_cold
+     - 0.117
+     - 0.011
+     - 0.106
+   * - ff_cold at 70 C, ``vdd`` 3.0 V
+     - 0.681
+     - 0.078
+     - 0.602
+
+With the comparator's tail left on (``tests/faults/comparator_tail_awake.patch``) the bench gives
+1.875 uA at ff_cold.
+
+Trim load under ``pd``
+----------------------
+
+With the clock gated, a release of ``rst_n`` while ``pd`` is high loads nothing until ``pd``
+falls. The synchroniser then takes the release at the first two edges, the code is loaded at the
+third, and ``cal_done`` still rises at the end of the wake-up count. The SAR bench's case "load
+released asleep" now expects code 32 while asleep instead of the loaded code.
+
+Power-up without a reset
+------------------------
+
+``kept``, ``begun``, ``load``, ``trim`` and ``done`` are cleared only by ``rst_n``, so a power-up
+that held only ``pd`` high could raise ``cal_done`` after the wake-up count with a code that was
+never searched, or load whatever ``trim_in`` held. The power-up rule holds ``rst_n`` low together
+with ``pd`` high until the supplies settle. The SAR bench powers up twelve times from scrambled
+flops, every flop unknown or a random state with ``kept``, ``done`` and ``begun`` set, and
+releases ``pd`` first, ``rst_n`` first, or both at once, with and without ``trim_load``. Every case
+gives a full search of six strobes, or the load of ``trim_in``, and no unknown output. The same
+cases with ``rst_n`` left high gave unsearched codes and 102 unknown outputs.
