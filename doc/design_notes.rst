@@ -690,7 +690,7 @@ operating point, instead of settling the pixels for 60 us. A new code disturbs `
 settles with a time constant of 0.78 us, and ``out`` is about 0.4 mV off 0.5 us after the load,
 so a reading just before a sleep at 4.2 us was still drifting by about 100 uV in half a
 microsecond. Each wake-up run now sleeps at 6.45 us, where the drift between the halves of the
-microsecond before is 5 to 8 uV, and ``benches/figures.py`` refuses a reading that drifts by
+microsecond before is 6 to 8 uV, and ``benches/figures.py`` refuses a reading that drifts by
 more than 20 uV. The SAR in d_cosim also does not always come back from a ``reset`` of the
 circuit with its reset code (a second run started with code 0), so every run loads its code
 and nothing is read before the load.
