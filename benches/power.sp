@@ -4,13 +4,6 @@
 .include $ROOT/build/sar/faglo_sar_cells.spice
 .include fixture.spice
 
-* Tighten the truncation check
-* With the default trtol of 7 the step grows across a clock edge of the SAR cells until Newton
-* fails, and the step then collapses with "timestep too small" at vdd. A trtol of 1 keeps the
-* steps short through every edge, and it is what ngspice sets itself in the benches with the
-* SAR in d_cosim.
-.option trtol=1
-
 * Shunt every node with 1 Tohm
 * The SAR's sleep flops have no reset, and the operating point leaves them asleep. Asleep,
 * the pixels' follower gates and the gain stage's nodes are held only by leakage, and Newton
@@ -20,12 +13,11 @@
 .param t_release=3u
 .include clock.spice
 .include release.spice
+.include sar/guard.spice
 
 * Hold pd low from the start
 * From the asleep operating point sleep falls at the second clock edge, and the search waits
-* for the wake-up count. With pd high through the operating point instead, the transient
-* stopped at a clock edge of the wake-up count with "timestep too small" at every setting
-* tried.
+* for the wake-up count.
 VPD pd_source 0 0
 RPD pd_source pd 100
 
@@ -39,14 +31,14 @@ IREF pd_ref 0 570p
 
 .control
 save v(vdd_source) v(vddl_source) i(vvdd) i(vvddl) v(cal_done) v(search)
-tran 5n 24u 0 10n
+tran 10n 21u 0 100n
 let supply_power = -(v(vdd_source)*i(vvdd) + v(vddl_source)*i(vvddl))
 
-* Average over the search and over 5 us of idle after it
+* Average over the search and over two clock cycles of idle after it
 meas tran t_search when v(search)=0.6 rise=1
 meas tran t_done when v(cal_done)=0.6 rise=1
 let idle_from = t_done + 1u
-let idle_to = t_done + 6u
+let idle_to = t_done + 3u
 meas tran p_cal avg supply_power from=$&t_search to=$&t_done
 meas tran p_idle avg supply_power from=$&idle_from to=$&idle_to
 .endc

@@ -799,3 +799,13 @@ flops, every flop unknown or a random state with ``kept``, ``done`` and ``begun`
 releases ``pd`` first, ``rst_n`` first, or both at once, with and without ``trim_load``. Every case
 gives a full search of six strobes, or the load of ``trim_in``, and no unknown output. The same
 cases with ``rst_n`` left high gave unsearched codes and 102 unknown outputs.
+
+Power bench on the clock include
+--------------------------------
+
+``benches/power.sp`` no longer sets ``trtol=1``. It uses the clock include of the other benches
+and the input guard of the SAR's cells, lets the step grow to 100 ns, and averages the idle over
+two clock cycles after ``cal_done`` instead of five. At tt it gives 0.34183 mW (search 0.34183,
+idle 0.33399) against 0.34178 mW (search 0.34178, idle 0.33397) before, in 755 s against 1023 s
+on the same shared machine. The wake-up count from the asleep operating point takes half the
+run, and nothing in the bench shortens it.
