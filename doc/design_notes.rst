@@ -738,8 +738,10 @@ low, so that asleep they stop and the SAR draws leakage alone. The gate's latch 
 ``clk`` is low, so the first rising edge after ``pd`` falls reaches every flop, and ``sleep``
 still falls at the second. The RTL holds a behavioural model of the gate in its own module
 (``faglo_clock_gate``), which ``scripts/synth_sar.tcl`` and the flow read as a black box and map
-to the kit cell through ``flow/faglo_sar/clock_gate_map.v``. Before the gate, 0.58 uA at tt and
-1.18 uA at ff_cold had been measured from the cells' ``vddl`` asleep with the clock running.
+to the kit cell through ``flow/faglo_sar/clock_gate_map.v``. The gate's ``GATE`` pin is left
+untimed with ``pd``, and the routed SAR kept no violation and worst slacks of 0.295 ns (slow) and
+0.125 ns (fast). Before the gate, 0.58 uA at tt and 1.18 uA at ff_cold had been measured from the
+cells' ``vddl`` asleep with the clock running.
 
 ``benches/standby.sp`` holds the analog top and the SAR's cells asleep from the operating point,
 with the clock running and 570 pA in both pixels, and averages the supply currents over two
