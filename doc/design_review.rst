@@ -360,3 +360,89 @@ stood. Each case below was shown with a failing case. No limit was eased.
      - A word loaded at the release is the kept code, and ``cal_done`` rises after the count
        once awake.
      - ``sar`` bench (``trim_load`` released with ``pd`` high)
+
+Review of the modes
+-------------------
+
+The landing of the power-down and trim-load modes was read as a design review: a clean-clone
+run, the ``modes`` waveforms at ss_cold, the netlists of every changed block, and held-out runs
+on the extracted core (a sleep of 1 ms, wake-ups at 10 pA and 100 pA, the synthesised SAR at
+transistor level). Each case below was shown with a failing case. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The ``standby`` row left out the SAR, a d_cosim model with no supply whose flops kept
+       clocking asleep. As kit cells the SAR draws 0.37 to 1.18 uA from ``vddl`` over the
+       corners with the clock running, so the row would miss at ff_cold. The cells' transient
+       also stopped with "timestep too small" at ``vddl``.
+     - serious
+     - The SAR's clock passes through the kit's clock gate (``sg13g2_lgcp_1``), disabled while
+       ``pd`` is high, so its flops stop asleep, and the first edge after ``pd`` falls still
+       reaches the sleep flops. The cells' stop came from the kit's MOS model, which has no
+       voltage limiting: a step that carried an input edge through a gate's threshold put the
+       first Newton iterate volts past the rails, where the gate tunnelling current
+       overflowed. Benches with the cells hold the step to tens of picoseconds while a SAR
+       input lies between the rails.
+     - ``standby`` bench with the analog top and the SAR as kit cells at every corner (row
+       standby); planted fault ``comparator_tail_awake``; ``sar`` bench (no edge reaches the
+       flops while ``pd`` is high); ``make sar-cells`` at every corner; ``power`` bench
+   * - S2
+     - The power-up rule held ``pd`` high but never asserted ``rst_n``, which alone clears the
+       flops that keep a code, so ``cal_done`` could rise with a code that was never searched.
+     - moderate
+     - The power-up rule holds ``rst_n`` low together with ``pd`` high until the supplies
+       settle.
+     - ``sar`` bench (power-up from unknown flops); datasheet power-up rule
+   * - S3
+     - The wake-up wait was checked only at code 32, where a ``vbu`` still short of its level
+       moves ``out`` by almost nothing.
+     - moderate
+     - The ``modes`` bench wakes from loaded code 0 with 400 pA and from code 63 with 800 pA
+       in the signal pixel, against 570 pA.
+     - ``modes`` bench at every corner (row wake_error)
+   * - S4
+     - After a sleep of 1 ms with equal currents, ``out`` was 2.99 mV off at 100 pA and 3.48 mV
+       off at 10 pA when ``cal_done`` rose. Asleep, ``out`` fell towards ``vss`` and dragged the
+       signal leg and ``col_sig`` down while the reference leg ended at ``vmid``, so the two held
+       follower gates moved by different amounts. The bias clamps also acted before the gate
+       switches opened.
+     - serious
+     - A transmission gate between ``out`` and the core's ``fb`` opens while asleep and a shunt
+       holds ``fb`` at ``vmid``, so both legs end at ``vmid``. A matching gate, always on, sits
+       in the reference leg. The bias clamps follow a gate of ``sleep`` and ``hold``, so they
+       act only once the gate switches are open.
+     - ``make wake-record`` (10 pA to 1 uA after 1 ms at tt and ss_hot); ``modes`` bench at
+       every corner
+   * - S5
+     - Asleep, each held follower gate couples to its floating n-well, and no sleep longer than
+       20 us had been simulated at the leaky corners.
+     - minor
+     - The datasheet gives the longest sleep for which the wake-up error holds, from the drift
+       of the held nodes at ff and 70 C on a bench without ``rshunt``.
+     - ``make wake-record`` (long sleeps at ff and 70 C)
+   * - S6
+     - ``.ci/run`` took 43.2 minutes and 227 CPU-minutes on 8 cores, 127 of them in ``offset``,
+       and the standby fault reran the 224 us ``modes`` bench at every corner.
+     - serious
+     - The transient benches hold the step short only at the strobes and let it grow to 100 ns
+       elsewhere, at a looser truncation check. ``offset`` drops 5.5 us of idle windows,
+       ``modes`` wakes from loaded codes instead of settling the pixels, and the standby row
+       and its fault run on a short bench of their own. No sample, corner or row was dropped.
+     - The CPU time of each bench in the design notes, from the clean-clone run
+   * - S7
+     - The bandwidth stretch row was missed at 1.99992 MHz at ss_hot once the gate switches
+       and their dummies were drawn on ``pd``.
+     - moderate
+     - The lead capacitors are 17 x 7.5 um (about 195 fF) instead of 17 x 8.5 um, which moves
+       the closed-loop pole from about 4.5 to about 5 MHz. The noise stretch row keeps 10 %
+       margin.
+     - ``ac`` and ``noise`` benches at every corner (rows bandwidth_stretch, noise_stretch);
+       ``signoff/core.toml``

@@ -18,8 +18,8 @@ CROSSINGS_JOBS := signoff:channel block:comparator block:level_up signoff:step s
                   signoff:ac signoff:loop block:gain_step block:gain_loop
 
 # Sign-off benches run at one crossing alone
-# Leakage is highest at the fast and hot crossing, so the modes run there.
-CROSSINGS_ALONE := modes:ff_hot_3v0
+# Leakage is highest at the fast and hot crossing, so the modes and the standby current run there.
+CROSSINGS_ALONE := modes:ff_hot_3v0 standby:ff_hot_3v0
 
 .PHONY: crossings
 
