@@ -693,7 +693,9 @@ microsecond. Each wake-up run now sleeps at 6.45 us, where the drift between the
 microsecond before is 6 to 8 uV, and ``benches/figures.py`` refuses a reading that drifts by
 more than 20 uV. The SAR in d_cosim also does not always come back from a ``reset`` of the
 circuit with its reset code (a second run started with code 0), so every run loads its code
-and nothing is read before the load.
+and nothing is read before the load. The bench simulates 82 us in three runs and took 120 to
+130 CPU-seconds a corner with ``xtrtol=3``, against about 480 for the 224 us of the earlier
+bench on the same machine.
 
 Timestep too small in the SAR's cells
 -------------------------------------
