@@ -160,16 +160,19 @@ Operating conditions
 Power-up
 --------
 
-Hold ``pd`` high while the supplies ramp and until ``vdd``, ``vddl``, ``ibias`` and ``vmid`` have
-settled, with the clock running. The wake-up wait that follows covers the settling of the bias.
+Hold ``rst_n`` low and ``pd`` high while the supplies ramp and until ``vdd``, ``vddl``, ``ibias``
+and ``vmid`` have settled, with the clock running. Then release ``pd`` and ``rst_n`` in either
+order. Only ``rst_n`` clears the flops that keep a code, so a power-up without it can raise
+``cal_done`` with a code that was never searched. The SAR bench powers up from unknown and from
+random flop states under this rule, with ``pd`` or ``rst_n`` released first or both together,
+and every case ends in a full search or in the loaded code.
 
-The wait is needed because the DAC's bias line ``vbu`` drives the gates of its 129 unit stacks
-from a 1 uA reference. With the trim held at code 0 or 63, ``out`` comes within a quarter of a
-code step of its final value 4.67 us after a 4 us supply ramp at tt, 4.78 us at ss_cold and
-4.29 us at ff_cold (``make power-up``, records ``doc/records/power_up_tt.txt``,
-``power_up_ss_cold.txt`` and ``power_up_ff_cold.txt``, made before the power-down was added).
-The SAR's sleep flops and wake-up counter have no reset, so after a power-up with ``pd`` low
-the first calibration can be delayed by up to 17 cycles.
+The wake-up wait that follows ``pd`` covers the settling of the bias. The DAC's bias line
+``vbu`` drives the gates of its 129 unit stacks from a 1 uA reference. With the trim held at
+code 0 or 63, ``out`` comes within a quarter of a code step of its final value 4.67 us after a
+4 us supply ramp at tt, 4.78 us at ss_cold and 4.29 us at ff_cold (``make power-up``, records
+``doc/records/power_up_tt.txt``, ``power_up_ss_cold.txt`` and ``power_up_ff_cold.txt``, made
+before the power-down was added).
 
 Calibration
 -----------
@@ -196,16 +199,22 @@ Power-down
 
 While ``pd`` is high the channel draws no bias current and keeps its trim word. The SAR raises
 its ``sleep`` output at once, without a clock, and a level shifter carries it to the analog
-blocks. The ``ibias`` input is opened by a series switch, so the bias source's current stops,
-and the NMOS gate line behind it is clamped to ``vss``. The PMOS gate lines of the column
-sources and of the OTA are clamped to ``vdd``, the comparator's tail is cut, and ``vbu`` falls
-through its own diode stack. The photocurrents keep flowing through the pixels' diodes. ``out``
-is not driven while asleep.
+blocks. The SAR's own clock is gated off by the kit's clock-gating cell, so its flops stop and
+it draws leakage alone.
 
-Each pixel's source follower is isolated from its photodiode while asleep. A small switch opens
+Each pixel's source follower is isolated from its photodiode first. A small switch opens
 between ``pd`` and the follower's gate, which keeps its charge, and switches in the drains of the
 pixel and column followers stop their currents, so the column lines float at their levels
-instead of running down. When ``sleep`` falls the bias comes back first, and a delay cell
+instead of running down. Only once these switches are open is the bias cut. The ``ibias`` input
+is opened by a series switch, so the bias source's current stops, and the NMOS gate line behind
+it is clamped to ``vss``. The PMOS gate lines of the column sources and of the OTA are clamped to
+``vdd``, the comparator's tail is cut, and ``vbu`` falls through its own diode stack. The
+photocurrents keep flowing through the pixels' diodes.
+
+``out`` is not driven while asleep. A transmission gate parts it from the feedback leg, and a
+switch holds that leg at ``vmid``, so that both legs of the gain stage and both column lines move
+alike and the two held follower gates shift by the same amount. A matching transmission gate,
+always on, sits in the reference leg. When ``sleep`` falls the bias comes back first, and a delay cell
 (``faglo_hold``) closes the gate switches 0.4 to 1.0 us later (``make pixel-wake``), once the column lines are
 restored. The photodiode therefore sees no step at wake-up, apart from the charge of the switch,
 which two half-size dummies take back.
@@ -253,10 +262,12 @@ asleep, the search starts once ``pd`` has fallen and the count has run out.
      - ``sleep`` falls at the second edge, and the search starts after the count, with both
        pixels at equal photocurrents as for any calibration.
 
-The standby current is 0.06 to 0.07 uA over the four corners, for ``vdd`` and ``vddl``
-together with the bias source's output current, at 570 pA in both pixels (``modes`` bench in
-the run of the table of figures). It includes the
-kit buffers on ``vddl`` between the SAR and the analog top, but not the SAR itself.
+The standby current is 0.015 to 0.117 uA over the four corners, for ``vdd`` and ``vddl``
+together with the bias source's output current and the SAR as kit cells, at 570 pA in both
+pixels with the clock running (``standby`` bench in the run of the table of figures). It
+includes the kit buffers on ``vddl`` between the SAR and the analog top. The SAR draws most of
+it (0.012 to 0.106 uA), the analog top 0.003 to 0.011 uA. At ff_cold with 70 C and 3.0 V it rises to
+0.68 uA (0.60 uA of it in the SAR), from a run of the ``standby`` bench on commit 4ed74dd.
 
 Trim load
 ---------
@@ -332,7 +343,7 @@ Figures
 -------
 
 The figures come from ``signoff run`` in the run of ``.ci/run`` on a clean clone of commit
-e30ef4d on 2026-12-20, at the four corners of the specification. tt is 3.3 V, 1.2 V and 27 C,
+9e706fa on 2026-12-21, at the four corners of the specification. tt is 3.3 V, 1.2 V and 27 C,
 ss_cold and ss_hot are 3.0 V and 1.08 V at 0 C and 70 C, and ff_cold is 3.6 V and 1.32 V at 0 C.
 The source of each figure is the extracted core (both pixels, both columns and the gain stage,
 drawn and extracted, with the other blocks as schematics), the real-number model, or the SAR's
@@ -351,10 +362,10 @@ own flow.
      - Source
    * - Step after self-calibration, 400 to 800 pA, mV
      - at least 60 mV
-     - 98.7
-     - 88.6
-     - 109.8
-     - 91.8
+     - 99.4
+     - 89.6
+     - 111.1
+     - 92.2
      - extracted, ``channel``
    * - Calibration, clock cycles after reset
      - at most 20
@@ -365,45 +376,45 @@ own flow.
      - extracted, ``channel``
    * - Settled step after a trim search, mV
      - at least 60 mV
-     - 98.7
-     - 88.6
-     - 109.8
-     - 91.8
+     - 99.4
+     - 89.6
+     - 111.1
+     - 92.2
      - extracted, ``step``
    * - Bandwidth at 100 nA, MHz
      - at least 1 MHz
+     - 2.54
      - 2.40
-     - 2.25
-     - 2.00
-     - 2.82
+     - 2.12
+     - 2.98
      - extracted, ``ac``
    * - Output noise, 100 Hz to 10 MHz, mV rms
      - at most 1.5 mV
-     - 1.037
-     - 0.930
-     - 1.050
-     - 1.046
+     - 1.076
+     - 0.972
+     - 1.095
+     - 1.081
      - extracted, ``noise`` (estimate)
    * - Residual offset after trim, largest of 20 samples, mV
      - at most 25 mV
-     - 6.9
-     - 4.8
-     - 4.9
+     - 8.2
      - 7.2
+     - 6.7
+     - 6.4
      - extracted, ``offset``
    * - Untrimmed offset, one sigma of 20 samples, mV
      - reported
-     - 16.1
-     - 16.0
-     - 15.8
-     - 16.4
+     - 14.7
+     - 14.6
+     - 14.4
+     - 14.9
      - extracted, ``offset``
    * - Gain stage phase margin, deg
      - at least 60
-     - 94.5
-     - 99.1
-     - 97.1
-     - 90.8
+     - 92.7
+     - 98.3
+     - 95.4
+     - 88.5
      - extracted, ``loop``
    * - Supply power at 3.3 V, 1.2 V, 27 C, mW
      - at most 0.9 mW
@@ -414,24 +425,24 @@ own flow.
      - extracted, ``power`` (SAR as kit cells)
    * - Model step against the transistors, %
      - at most 10 %
-     - 0.28
-     - 0.21
-     - 0.40
      - 0.24
+     - 0.11
+     - 0.30
+     - 0.22
      - model and extracted, ``model``
    * - Standby current, 570 pA in both pixels, uA
      - at most 1 uA
-     - 0.064
-     - 0.059
-     - 0.067
-     - 0.067
-     - extracted, ``modes``
+     - 0.041
+     - 0.015
+     - 0.023
+     - 0.117
+     - extracted, ``standby`` (SAR as kit cells)
    * - Wake-up error when ``cal_done`` rises, mV
      - at most 2.5 mV
-     - 0.92
-     - 0.66
-     - 0.90
-     - 1.12
+     - 0.07
+     - 0.11
+     - 0.03
+     - 0.03
      - extracted, ``modes``
    * - Wake-up, clock cycles from the fall of ``pd``
      - at most 20
@@ -442,10 +453,10 @@ own flow.
      - extracted, ``modes``
    * - Trim range, smaller side at codes 0 and 63, mV
      - at least 120 mV
-     - 171.6
-     - 185.5
-     - 184.4
-     - 158.7
+     - 172.4
+     - 187.2
+     - 186.2
+     - 159.1
      - extracted, ``modes``
    * - Calibration after a reset in the second strobe, cycles
      - at most 20
@@ -455,8 +466,7 @@ own flow.
      - 9
      - extracted, ``restart``
 
-The noise stretch limit of 1.2 mV is met at every corner. The bandwidth stretch limit of 2 MHz is
-missed at ss_hot by 0.1 kHz (1.99992 MHz) since the pixels' sleep switches were drawn.
+The stretch limits (1.2 mV of noise and 2 MHz of bandwidth) are met at every corner.
 
 The SAR's figures do not depend on the analog corner:
 
@@ -486,14 +496,16 @@ The SAR's figures do not depend on the analog corner:
      - ``sar_flow``
    * - Worst slack at the fast Liberty corner, 5 % derate
      - at least 0 ns
-     - 0.124
+     - 0.125
      - ``sar_flow``
 
 .. image:: faglo_offset.png
 
-The offsets are the 80 samples of the table's run. The other plots come from ``make plots`` on
-the same commit, whose ``channel``, ``ac`` and ``noise`` runs at tt and transfer sweep simulate
-the extracted core.
+The plots were drawn by ``make plots`` on commit e30ef4d, whose ``channel``, ``ac`` and
+``noise`` runs at tt and transfer sweep simulate the extracted core, and the offsets are the 80
+samples of that commit's clean-clone run. They were not redrawn for the smaller lead capacitors
+and the feedback switch of this table's run, which move the bandwidth by up to 6 % and the step
+by under 1.5 %.
 
 .. image:: faglo_core_layout.png
 
@@ -547,13 +559,23 @@ the pixels, which the ``modes`` bench covers on the transistors.
 Limitations
 -----------
 
-The process rates HV gates at 3.3 V. At the 3.6 V corner every HV gate that swings rail to rail,
-in the level shifters, the comparator's latch and the DAC switches, sees 3.6 V. Every such device
-keeps its rated minimum length (0.6 um NMOS, 0.5 um PMOS), but you must treat operation above
-3.3 V as outside the rating of the process.
+The process rates HV gates at 3.3 V. At the 3.6 V corner every HV gate that swings rail to rail
+sees 3.6 V: in the level shifters, the comparator's latch and output stage, the DAC's switches,
+the ``ibias`` input switch and the sleep clamps of the bias, the hold cell (``faglo_hold``), the
+gate of ``sleep`` and ``hold`` that drives the clamps, the feedback transmission gates and their
+shunt in the analog top, and the pixels' gate, dummy and drain switches and the column followers'
+supply switches. Every such device keeps its rated minimum length (0.6 um NMOS, 0.5 um PMOS),
+but you must treat operation above 3.3 V as outside the rating of the process.
+
+``ibias`` must be back at its level by the time ``sleep`` falls, that is within one clock cycle
+after ``pd`` falls. The hold cell closes the pixels' gate switches a fixed 0.4 to 1.0 us after
+``sleep`` falls, and by then the column lines must be restored, which needs the bias.
+
+Asleep, the held follower gates and column lines drift by leakage. At ff, 70 C and 3.6 V the
+follower gates fall by about 14 mV/ms and the column lines by about 17 mV/ms, and the wake-up
+error grows by about 0.1 mV/ms, so it reaches 2.5 mV after about 20 ms with 400 pA against
+570 pA (``make wake-record``, record ``doc/records/wake.txt``). Keep each sleep under 20 ms, or
+run a new calibration after a longer one. At 3.0 V the error stayed within 2.5 mV for the 30 ms
+simulated.
 
 The photodiode is a current source beside 60 fF in every testbench, not a fitted junction model.
-
-The pixels' follower gates hold their charge while asleep. Every testbench sleeps for 20 us, and
-no longer sleep was simulated, so the leakage of the held gates over long sleeps is not
-characterised.

@@ -813,3 +813,77 @@ two clock cycles after ``cal_done`` instead of five. At tt it gives 0.34183 mW (
 idle 0.33399) against 0.34178 mW (search 0.34178, idle 0.33397) before, in 755 s against 1023 s
 on the same shared machine. The wake-up count from the asleep operating point takes half the
 run, and nothing in the bench shortens it.
+
+CPU time of each bench
+----------------------
+
+The clean-clone run of ``.ci/run`` on commit 9e706fa took 34.1 minutes and 187 CPU-minutes on
+8 cores (``/usr/bin/time``), against 43.2 minutes and 227 CPU-minutes for b9a5f68 in an earlier
+session, which may have had a faster machine. Both aims, 30 minutes and 150 CPU-minutes, are
+still missed. On this machine, under the same load, the first four ``offset`` samples at each
+corner took 113 to 154 s with the earlier settings and 58 to 80 s with the new ones, but in the
+clean-clone run, with eight samples at once, a sample took 97 s on average.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU-minutes
+     - Each, s
+   * - ``offset``
+     - 80
+     - 128.9
+     - 97 (at most 114)
+   * - ``power``
+     - 1
+     - 13.2
+     - 793
+   * - ``channel``
+     - 4
+     - 10.9
+     - 163
+   * - ``restart``
+     - 4
+     - 9.8
+     - 147
+   * - ``modes``
+     - 4
+     - 9.6
+     - 144
+   * - ``model``
+     - 4
+     - 7.3
+     - 90 to 127
+   * - ``standby``
+     - 4
+     - 4.3
+     - 64
+   * - fault ``comparator_tail_awake`` (``standby``)
+     - 4, and a build
+     - 7.2
+     - 71
+   * - fault ``bias_reference_width`` (``step``)
+     - 4, and a build
+     - 6.2
+     - 60
+   * - ``sar_flow``
+     - 1
+     - 3.9 (wall, 2 threads)
+     - 236
+   * - ``step``
+     - 4
+     - 2.0
+     - 30
+   * - SAR faults, ``sar``
+     - 3
+     - 1.4
+     - 23 to 31
+   * - ``loop``, ``noise``, ``ac``
+     - 4 each
+     - 1.7
+     - 7 to 10
+
+The times are each run's wall time from its log, which with eight runs on eight cores is close
+to its CPU time. ``signoff`` starts ``power`` after the 80 ``offset`` samples, so its 13 minutes
+stand at the end of the run. The drawn core's configuration took 37 s.

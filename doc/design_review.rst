@@ -436,6 +436,8 @@ transistor level). Each case below was shown with a failing case. No limit was e
        elsewhere, at a looser truncation check. ``offset`` drops 5.5 us of idle windows,
        ``modes`` wakes from loaded codes instead of settling the pixels, and the standby row
        and its fault run on a short bench of their own. No sample, corner or row was dropped.
+       Open: the clean-clone run of 9e706fa took 34.1 minutes and 187 CPU-minutes, still over
+       the 30 minutes and 150 CPU-minutes that it aims at.
      - The CPU time of each bench in the design notes, from the clean-clone run
    * - S7
      - The bandwidth stretch row was missed at 1.99992 MHz at ss_hot once the gate switches

@@ -31,71 +31,74 @@ from `vddl` (1.08 to 1.32 V), over 0 to 70 C.
 The core (both pixels, both column followers and the gain stage) is drawn, and every row of the
 channel configuration simulates its extraction. The other blocks are schematics with estimated
 wire loads. The figures below were printed by `signoff run` in the run of `.ci/run` on a clean
-clone of commit e30ef4d on 2026-12-20, at the corners of the specification (tt is 3.3 V,
+clone of commit 9e706fa on 2026-12-21, at the corners of the specification (tt is 3.3 V,
 1.2 V, 27 C, ss_cold and ss_hot are 3.0 V, 1.08 V at 0 C and 70 C, ff_cold is 3.6 V, 1.32 V,
 0 C). That run ended SIGNOFF PASS for both configurations, with every row met and all six
-planted faults caught, in 41.7 minutes on 8 cores, over the 30 minutes that the run aims at.
-The SAR runs as Verilated RTL in d_cosim in `channel`, `offset`, `modes` and
-`restart`, and as kit cells at transistor level in `power`. The last five rows of the channel
-table are the project's own, outside the locked limits.
+planted faults caught, in 34.1 minutes and 187 CPU-minutes on 8 cores, over the 30 minutes and
+150 CPU-minutes that the run aims at. The SAR runs as Verilated RTL in d_cosim in `channel`, `offset`, `modes` and
+`restart`, and as kit cells at transistor level in `power` and `standby`. The last five rows of
+the channel table are the project's own, outside the locked limits.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| Step after self-calibration, 400 to 800 pA | at least 60 mV | 98.7 | 88.6 | 109.8 | 91.8 | `channel` |
+| Step after self-calibration, 400 to 800 pA | at least 60 mV | 99.4 | 89.6 | 111.1 | 92.2 | `channel` |
 | Calibration, clock cycles after reset | at most 20 | 9 | 9 | 9 | 9 | `channel` |
-| Settled step after a trim search | at least 60 mV | 98.7 | 88.6 | 109.8 | 91.8 | `step` |
-| Bandwidth at 100 nA | at least 1 MHz (2 stretch) | 2.40 | 2.25 | 2.00 | 2.82 | `ac` |
-| Output noise, 100 Hz to 10 MHz (.noise estimate) | at most 1.5 mV (1.2 stretch) | 1.037 | 0.930 | 1.050 | 1.046 | `noise` |
-| Residual offset, largest of 20 samples | at most 25 mV | 6.9 | 4.8 | 4.9 | 7.2 | `offset` |
-| Untrimmed offset, one sigma of 20 samples | reported | 16.1 | 16.0 | 15.8 | 16.4 | `offset` |
-| Gain stage phase margin | at least 60 deg | 94.5 | 99.1 | 97.1 | 90.8 | `loop` |
+| Settled step after a trim search | at least 60 mV | 99.4 | 89.6 | 111.1 | 92.2 | `step` |
+| Bandwidth at 100 nA | at least 1 MHz (2 stretch) | 2.54 | 2.40 | 2.12 | 2.98 | `ac` |
+| Output noise, 100 Hz to 10 MHz (.noise estimate) | at most 1.5 mV (1.2 stretch) | 1.076 | 0.972 | 1.095 | 1.081 | `noise` |
+| Residual offset, largest of 20 samples | at most 25 mV | 8.2 | 7.2 | 6.7 | 6.4 | `offset` |
+| Untrimmed offset, one sigma of 20 samples | reported | 14.7 | 14.6 | 14.4 | 14.9 | `offset` |
+| Gain stage phase margin | at least 60 deg | 92.7 | 98.3 | 95.4 | 88.5 | `loop` |
 | Supply power at 3.3 V, 1.2 V, 27 C | at most 0.9 mW | 0.342 | | | | `power` |
-| Gain stage phase margin, core configuration | at least 60 deg | 94.5 | 99.1 | 97.1 | 90.8 | `loop` |
-| Model step against the transistors | at most 10 % | 0.28 | 0.21 | 0.40 | 0.24 | `model` |
+| Gain stage phase margin, core configuration | at least 60 deg | 92.7 | 98.3 | 95.4 | 88.5 | `loop` |
+| Model step against the transistors | at most 10 % | 0.24 | 0.11 | 0.30 | 0.22 | `model` |
 | SAR testbench failures around the model | 0 | 0 | | | | `sar` |
 | SAR unknown outputs after reset | 0 | 0 | | | | `sar` |
 | SAR routing and antenna violations | 0 | 0 | | | | `sar_flow` |
 | SAR worst slack, slow Liberty corner, 5 % derate | at least 0 ns | 0.295 | | | | `sar_flow` |
-| SAR worst slack, fast Liberty corner, 5 % derate | at least 0 ns | 0.124 | | | | `sar_flow` |
-| Standby current, asleep, 570 pA in both pixels | at most 1 uA | 0.064 | 0.059 | 0.067 | 0.067 | `modes` |
-| Wake-up error when `cal_done` rises, 400 and 800 pA against 570 pA | at most 2.5 mV | 0.92 | 0.66 | 0.90 | 1.12 | `modes` |
+| SAR worst slack, fast Liberty corner, 5 % derate | at least 0 ns | 0.125 | | | | `sar_flow` |
+| Standby current, asleep, 570 pA in both pixels, SAR as kit cells | at most 1 uA | 0.041 | 0.015 | 0.023 | 0.117 | `standby` |
+| Wake-up error when `cal_done` rises, 400 pA from code 0 and 800 pA from code 63 against 570 pA | at most 2.5 mV | 0.07 | 0.11 | 0.03 | 0.03 | `modes` |
 | Wake-up, clock cycles from the fall of `pd` to `cal_done` | at most 20 | 12 | 12 | 12 | 12 | `modes` |
-| Trim range, the smaller side at loaded codes 0 and 63 | at least 120 mV | 171.6 | 185.5 | 184.4 | 158.7 | `modes` |
+| Trim range, the smaller side at loaded codes 0 and 63 | at least 120 mV | 172.4 | 187.2 | 186.2 | 159.1 | `modes` |
 | Calibration after a reset in the second strobe, cycles | at most 20 | 9 | 9 | 9 | 9 | `restart` |
 
 Every transistor figure of the table is from the extracted core with the other blocks as
 schematics. `signoff` prints "met on the schematic" for them because the channel configuration
 is of kind `models`, but the `faglo_core` in each run's `cells.spice` is the extraction of the
-GDS. The noise stretch row is met at every corner. The bandwidth stretch row is missed at ss_hot
-by 0.1 kHz (1.99992 MHz against 2 MHz) since the pixels' sleep switches were drawn, and it gates
-nothing. The model row compares the real-number model's step, with parameters that the `model`
+GDS. Both stretch rows are met at every corner. The model row compares the real-number model's step, with parameters that the `model`
 bench measures on the same netlist at each corner, with the transistors' settled step. The SAR
 rows do not depend on the analog corner and are printed at tt. `sar` runs the SAR's RTL against
 the model in Icarus, and `sar_flow` places and routes it with the kit's stock OpenROAD flow and
 times it at the slow and fast Liberty corners.
 
 The schematic figures beside the extracted ones, from `signoff sim` with `--schematic` on commit
-e30ef4d and from the clean-clone run, are these (tt, ss_cold, ss_hot, ff_cold):
+8c6b749 (the same circuit) and from the clean-clone run, are these (tt, ss_cold, ss_hot,
+ff_cold):
 
 | Figure | Schematic | Extracted |
 |---|---|---|
-| Settled step, mV (`step`) | 98.59, 88.45, 109.75, 91.64 | 98.72, 88.62, 109.79, 91.81 |
-| Bandwidth, MHz (`ac`) | 2.574, 2.390, 2.140, 3.045 | 2.398, 2.249, 2.000, 2.821 |
-| Output noise, mV (`noise`) | 1.062, 0.949, 1.075, 1.071 | 1.037, 0.930, 1.050, 1.046 |
-| Phase margin, deg (`loop`) | 95.3, 99.8, 97.9, 91.6 | 94.5, 99.1, 97.1, 90.8 |
+| Settled step, mV (`step`) | 99.23, 89.47, 111.04, 92.04 | 99.36, 89.64, 111.09, 92.22 |
+| Bandwidth, MHz (`ac`) | 2.741, 2.564, 2.280, 3.235 | 2.539, 2.399, 2.119, 2.980 |
+| Output noise, mV (`noise`) | 1.102, 0.993, 1.122, 1.108 | 1.076, 0.972, 1.095, 1.081 |
+| Phase margin, deg (`loop`) | 93.5, 99.0, 96.3, 89.4 | 92.7, 98.3, 95.4, 88.5 |
 
-The extraction lowers the bandwidth by 6.5 to 7.4 % and the phase margin by about 1 degree.
+The extraction lowers the bandwidth by 6.4 to 7.9 % and the phase margin by about 1 degree.
 Before the sleep switches were drawn the bandwidth fell by 2 to 3 %, traced to the wiring of the
 photodiode nodes and of the OTA's inner nets. The rest comes from the gate switches and their
 dummies on `pd`, to whose diffusions Magic gives the node's leftover junction area. Magic adds
 each rppd body again as a floating net, but in this layout that net couples only about 0.08 fF
-to its own resistor's ends.
+to its own resistor's ends. The lead capacitors were made smaller (about 195 fF instead of
+220 fF) to recover the bandwidth stretch row at ss_hot, and a transmission gate of about
+1 kohm in each leg (the power-down's feedback switch and its match) raised the step by about
+0.6 %.
 
-`signoff/pending` lists only the missed bandwidth stretch row, which gates nothing. A row that
-misses stands there with its reason until it is met. The crossed corners (slow and cold at
+Every row is met. `signoff/pending` holds one project row, the run time of `.ci/run`, which is
+over its aim. A row that misses stands there with its reason until it is met. The crossed corners (slow and cold at
 3.6 V, fast and hot at 3.0 V, and the passives against the transistors) are run by `make
-crossings` and recorded in `doc/records/crossings.txt`, with the modes at the fast and hot
-crossing. The DAC transfer over all 64 codes with 20 mismatch samples at tt and ss_cold is run
+crossings` and recorded in `doc/records/crossings.txt`, with the modes and the standby current
+at the fast and hot crossing. That record predates the changes of this release and was not
+rerun. The DAC transfer over all 64 codes with 20 mismatch samples at tt and ss_cold is run
 by `make dac-transfer` and recorded in `doc/records/dac_transfer.txt`, before the DAC's
 break-before-make switches were added.
 
@@ -146,8 +149,9 @@ results, failures too, to `doc/records/`:
 | `make dac-transfer` | DAC transfer over all 64 codes, 20 mismatch samples at tt and ss_cold (`dac_transfer.txt`) |
 | `make level-up-check` | level shifter at its worst crossing with mismatch (`level_up.txt`) |
 | `make power-up` | settling of the DAC bias and of `out` after a supply ramp at tt, ss_cold and ff_cold (`power_up_*.txt`) |
-| `make wake-record` | wake-up error at tt from 100 pA to 1 uA, equal and unequal currents, on the extracted core (`wake.txt`) |
+| `make wake-record` | wake-up error after 1 ms at tt and ss_hot from 10 pA to 1 uA, equal and unequal currents, and long sleeps at ff and 70 C, on the extracted core (`wake.txt`) |
 | `make pixel-wake` | wake-up of the schematic core with the bias and the hold cell at every corner (`pixel_wake.txt`) |
+| `make sar-cells` | the SAR as kit cells through a power-up, a trim load and a sleep at every corner (`sar_cells.txt`) |
 | `make calibration-record` | the model's calibration over 2000 seeded channel and comparator offsets (`calibration.txt`) |
 | `make transfer-record` | the model's output from 10 pA to 1 uA and its octave steps (`transfer.txt`) |
 
@@ -192,19 +196,26 @@ midscale afterwards. The slicer must ignore `out` while `cal_done` is low.
 
 ## Power-down and trim load
 
-`pd` high raises the SAR's `sleep` at once. The analog top then opens `ibias`, clamps every
-gate line, cuts the comparator's tail and isolates each pixel follower's gate from its
-photodiode, and the SAR keeps the trim word with `cal_done` low. `sleep` falls at the second
+`pd` high raises the SAR's `sleep` at once and gates the SAR's clock through the kit's
+clock-gating cell. The analog top first isolates each pixel follower's gate from its photodiode,
+then opens `ibias`, clamps every gate line and cuts the comparator's tail. A transmission gate
+parts `out` from the feedback leg, which a switch holds at `vmid`, so both legs of the gain
+stage stay alike. The SAR keeps the trim word with `cal_done` low. `sleep` falls at the second
 clock edge after `pd` falls, and 10 cycles later `cal_done` rises again with the kept code, so
 the wake-up takes 12 cycles. A reset discards the code, and a `pd` during a search aborts it,
 and either way a full search follows the wake-up. At the release of `rst_n` with `trim_load`
-high the SAR loads `trim_in[5:0]` as its code without a search. Hold `pd` high at power-up until
-the supplies have settled. The datasheet gives the sequences.
+high the SAR loads `trim_in[5:0]` as its code without a search. At power-up, hold `rst_n` low
+and `pd` high until the supplies have settled. The datasheet gives the sequences, and the
+longest sleep after which the wake-up holds (about 20 ms at ff, 70 C and 3.6 V).
 
 ## Limitations
 
 At the 3.6 V corner every HV gate that swings rail to rail sees 3.6 V, above the 3.3 V that the
-process rates. Every such device keeps its rated minimum length (0.6 um NMOS, 0.5 um PMOS).
+process rates: the level shifters, the comparator, the DAC's switches, the bias's input switch
+and sleep clamps, the hold cell, the feedback transmission gates and the pixels' and columns'
+switches. Every such device keeps its rated minimum length (0.6 um NMOS, 0.5 um PMOS). `ibias`
+must be back within one clock cycle after `pd` falls, because the hold cell closes the pixels'
+gate switches a fixed 0.4 to 1.0 us after `sleep` falls.
 
 ## Layout of the repository
 
