@@ -13,10 +13,11 @@ RPD pd_source pd 100
 
 * Sample out at 10 ns or less through the search
 * The spike and settling measures below read out between samples, so two offset sine waves on
-* capacitors that nothing else sees hold the step to 7.1 to 9.5 ns while search is high.
-BSAMPLEA sample_a 0 V = v(search_in)*(2 + sin(2*pi*5.2e6*time))
+* capacitors that nothing else sees hold the step to 6.7 to 9.3 ns while search is high.
+* As at the strobes (clock.spice), the frequency follows reltol: 5.2 MHz at 1e-4, 11.2 MHz at 1e-3.
+BSAMPLEA sample_a 0 V = v(search_in)*(2 + sin(2*pi*11.2e6*time))
 CSAMPLEA sample_a 0 1p
-BSAMPLEB sample_b 0 V = v(search_in)*(2 + cos(2*pi*5.2e6*time))
+BSAMPLEB sample_b 0 V = v(search_in)*(2 + cos(2*pi*11.2e6*time))
 CSAMPLEB sample_b 0 1p
 
 * Photocurrents
