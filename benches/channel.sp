@@ -4,6 +4,7 @@
 .include fixture.spice
 .param t_release=3u
 .include clock.spice
+.include decision.spice
 .include release.spice
 .include sar_cosim.spice
 

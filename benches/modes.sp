@@ -3,6 +3,7 @@
 .include $ROOT/spice/faglo_analog.spice
 .include fixture.spice
 .include clock.spice
+.include decision.spice
 .include sar_cosim.spice
 
 * Run settings, changed by the control section between runs

@@ -4,6 +4,7 @@
 .include fixture.spice
 
 .include clock.spice
+.include decision.spice
 .include sar_cosim.spice
 
 * Reset through its source impedance, 2 ns edges
