@@ -8,8 +8,9 @@
 * allows steps of 3.3 to 4.6 ns. At reltol 1e-4 and 3e-4 both draws ran through.
 * While q or q_n is more than about 20 mV from its rail, a pair of offset sine waves drives two
 * capacitors that nothing else sees, and their truncation check holds the step to 10 to 150 ps
-* through the flip (ff_cold fresh draw 20010). The dead zone keeps the pair off while both sit at their rails,
-* since a few millivolts of residue would otherwise hold every step of the run.
+* through the flip (ff_cold fresh draw 20010). The dead zone keeps the pair off while both sit
+* at their rails, since the 0.1 mV that q keeps inside its rail would otherwise hold every step
+* of the run.
 .param decision_limit_f = 1.2g
 BDECISIONA decision_a 0 V = (max(sin(pi*v(xdut.xcmp.q)/{vdd}) - 0.02, 0)
 + + max(sin(pi*v(xdut.xcmp.q_n)/{vdd}) - 0.02, 0))*(2 + sin(2*pi*{decision_limit_f}*time))

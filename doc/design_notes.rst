@@ -814,6 +814,94 @@ idle 0.33399) against 0.34178 mW (search 0.34178, idle 0.33397) before, in 755 s
 on the same shared machine. The wake-up count from the asleep operating point takes half the
 run, and nothing in the bench shortens it.
 
+Run time at ngspice's default reltol
+------------------------------------
+
+After the changes above, ``rusage all`` on ``offset`` tt sample 1 (one thread, the machine
+otherwise idle) gave 90 s, 3450 accepted and 1039 rejected time points and 15275 Newton
+iterations; device evaluation took 52.9 of the 65.6 s of analysis that ngspice counts. 82 % of
+the points lay in the six search cycles. In each, the strobe's rising edge took about 100 points
+within 10 ns and the clock edge that ends it about 160, at steps of 10 to 30 ps through the edges
+of the kit buffers and the level shifters; outside the search, each clock edge took about 13
+points as the step doubled back from the pulse's breakpoints. Trials on that sample:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting (configuration's reltol 1e-4 and ``xtrtol=3`` unless named)
+     - Newton iterations
+     - Figures against the first row
+   * - as it was
+     - 15275
+     -
+   * - strobe limit only for 160 ns after the strobe's edge
+     - 14509
+     - the same to 1 uV
+   * - ``xtrtol=5``
+     - 13270
+     - the same to 1 uV
+   * - reltol 3e-4
+     - 11636
+     - the same to 1 uV
+   * - reltol 1e-3, ngspice's default
+     - 8249
+     - the same to 4 uV
+   * - reltol 1e-3, strobe limit at 22.6 MHz
+     - 9422
+     - the same to 4 uV
+
+Full sign-off runs in a work tree then showed where the tighter reltol had been holding the
+step. At 1e-3 all else unchanged, ``offset`` ff_cold sample 11 stopped 71 ns into a strobe,
+``power`` stopped 0.6 ns into a clock edge, and ``standby`` at ff_cold 0.6 ns into the reset
+edge. At 3e-4, tt sample 20 stopped 135 ns into a strobe, where a slow decision let the latch
+node fall through the threshold of its buffer and the SR latch flipped, and ff_cold sample 2
+stopped 108 ns into a strobe; ``power`` stopped 0.6 ns into the reset edge. The step that a sine
+pair allows grows as the cube root of reltol times trtol over its frequency: at 1e-3 the strobe
+limit of 10.5 MHz gave steps of 6.7 to 9.9 ns, where it had given 3.5 to 4.6 ns, and at 22.6 MHz
+it gives 3.3 to 4.6 ns again. With the strobe limit retuned, every stopped offset sample ran
+through, and so did a sample at 3e-4 with ``xtrtol=5`` and the limit at 17.9 MHz. A second pair
+on the comparator's SR latch nodes at 100 MHz also carried tt sample 20 through at 3e-4, but took
+9647 points for the run against 2676 with the strobe limit retuned instead, and a strobe limit that closes once the latch nodes have parted
+saved 1 % of the iterations, so neither was kept.
+
+The decks with the SAR's cells did not follow. With ``benches/sar/guard.spice`` at 1.2, 1.6 and
+2.6 GHz, and at 1.2 GHz with a window that opens as soon as an input leaves its rail, ``power``
+stopped at 1e-3 0.6 ns into a clock edge, after the steps of 0.2 and 0.4 ns that ngspice takes
+from the edge's breakpoint; only the window at 2.6 GHz ran through. At 2.6 GHz a step of 0.4 ns
+spans about one period of the pair, which can blind its truncation check, but why the other
+settings let those two steps through was not found. The guard therefore
+sets reltol back to 1e-4 for ``power``, ``standby`` and ``make sar-cells``, and the strobe limit
+back to 10.5 MHz; ``power`` then gives 0.341827 mW, as before.
+
+The configuration now solves at reltol 1e-3, with the strobe limit at 22.6 MHz and the
+``channel`` sample limit at 11.2 MHz (6.7 to 9.3 ns through the search, as before). A full
+``signoff run signoff/faglo.toml`` of those settings (commit 15904ba's) in a work tree ended
+SIGNOFF PASS with every fault caught, in 1676 s and 127 CPU-minutes while ``make crossings``
+and other runs shared the machine. Against the clean-clone run of 9e706fa the residuals agreed
+to 6 uV, the untrimmed offsets to 5 uV, ``step`` to 3 uV, ``wake_error`` to 9 uV,
+``trim_range`` to 2 uV and the model's step error to 0.014 points of a per cent; the channel,
+power and standby figures were equal as printed.
+
+Eighty fresh draws (``signoff sim ... offset --seed 2``) then stopped two samples, ff_cold draw
+20010 74 ns and ss_hot draw 20012 178 ns into a strobe. Both stopped on the step in which the
+comparator's SR latch began to flip: after a slow decision a latch node falls at about
+25 mV/ns with its drain, through the threshold of its buffer, and the buffer's output crosses
+the SR latch's threshold while the strobe limit allows 3.3 to 4.6 ns. Both ran through at
+reltol 1e-4 and at 3e-4 (with the strobe limit at 15.1 MHz), so the looser check had lost them.
+``benches/decision.spice``, included by ``offset``, ``channel``, ``restart`` and ``modes``,
+adds a pair at 1.2 GHz on while ``q`` or ``q_n`` is more than about 20 mV from its rail, which
+holds the step to 10 to 150 ps through the flip. A first version without the dead zone stayed
+partly on all run long, since ``q`` sits about 0.1 mV inside its rail, and held
+the idle microseconds to 100 points instead of 36; with the dead zone, tt sample 1 took 10578
+Newton iterations against 9422 without the pair and 15275 before, and at 400 MHz 10091. Both
+fresh draws and the four samples that had stopped with the other settings ran through with it,
+with the same figures. The 80 fresh draws again with the pair all ran through (worst residual
+8.50 mV, tt draw 20011; untrimmed sigma 16.99 to 17.25 mV), at 64 s a draw with eight at once.
+One of them, ss_hot draw 20013, changed: without the pair it had ended 6.35 mV off, one code
+from the 0.27 mV that it gives with the pair and that it gave at reltol 1e-4 with the earlier
+settings. Its decision at one trial bit was close enough to balance that the step through the
+SR latch's flip decided it, so the pair also keeps such decisions as the tighter check made them.
+
 CPU time of each bench
 ----------------------
 

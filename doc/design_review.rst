@@ -249,7 +249,7 @@ repairs asked at the same reading. No limit was eased.
        while the SAR flow's SDC times ``cmp`` with 200 ns after the falling edge.
      - minor
      - The record holds each decision to 200 ns. The slowest decision over the crossings is
-       143 ns (ss_cold at 3.6 V).
+       152.9 ns (ss_cold at 3.6 V, ``make crossings`` on 15904ba).
      - ``make crossings``, recorded in ``doc/records/crossings.txt``; ``sar_flow`` bench
    * - M3
      - The rounding sink, two unit stacks in series, adds 3.05 mV at tt, 0.55 of the 5.55 mV code
