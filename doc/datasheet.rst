@@ -343,7 +343,7 @@ Figures
 -------
 
 The figures come from ``signoff run`` in the run of ``.ci/run`` on a clean clone of commit
-9e706fa on 2026-12-21, at the four corners of the specification. tt is 3.3 V, 1.2 V and 27 C,
+427c732 on 2026-12-21, at the four corners of the specification. tt is 3.3 V, 1.2 V and 27 C,
 ss_cold and ss_hot are 3.0 V and 1.08 V at 0 C and 70 C, and ff_cold is 3.6 V and 1.32 V at 0 C.
 The source of each figure is the extracted core (both pixels, both columns and the gain stage,
 drawn and extracted, with the other blocks as schematics), the real-number model, or the SAR's
@@ -425,9 +425,9 @@ own flow.
      - extracted, ``power`` (SAR as kit cells)
    * - Model step against the transistors, %
      - at most 10 %
-     - 0.24
-     - 0.11
-     - 0.30
+     - 0.25
+     - 0.12
+     - 0.29
      - 0.22
      - model and extracted, ``model``
    * - Standby current, 570 pA in both pixels, uA
@@ -439,10 +439,10 @@ own flow.
      - extracted, ``standby`` (SAR as kit cells)
    * - Wake-up error when ``cal_done`` rises, mV
      - at most 2.5 mV
-     - 0.07
-     - 0.11
+     - 0.06
+     - 0.12
      - 0.03
-     - 0.03
+     - 0.04
      - extracted, ``modes``
    * - Wake-up, clock cycles from the fall of ``pd``
      - at most 20

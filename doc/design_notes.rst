@@ -880,7 +880,8 @@ SIGNOFF PASS with every fault caught, in 1676 s and 127 CPU-minutes while ``make
 and other runs shared the machine. Against the clean-clone run of 9e706fa the residuals agreed
 to 6 uV, the untrimmed offsets to 5 uV, ``step`` to 3 uV, ``wake_error`` to 9 uV,
 ``trim_range`` to 2 uV and the model's step error to 0.014 points of a per cent; the channel,
-power and standby figures were equal as printed.
+power and standby figures were equal as printed. ``make crossings`` on that commit passed every
+row and every block bench at the four crossings.
 
 Eighty fresh draws (``signoff sim ... offset --seed 2``) then stopped two samples, ff_cold draw
 20010 74 ns and ss_hot draw 20012 178 ns into a strobe. Both stopped on the step in which the
@@ -905,73 +906,66 @@ SR latch's flip decided it, so the pair also keeps such decisions as the tighter
 CPU time of each bench
 ----------------------
 
-The clean-clone run of ``.ci/run`` on commit 9e706fa took 34.1 minutes and 187 CPU-minutes on
-8 cores (``/usr/bin/time``), against 43.2 minutes and 227 CPU-minutes for b9a5f68 in an earlier
-session, which may have had a faster machine. Both aims, 30 minutes and 150 CPU-minutes, are
-still missed. On this machine, under the same load, the first four ``offset`` samples at each
-corner took 113 to 154 s with the earlier settings and 58 to 80 s with the new ones, but in the
-clean-clone run, with eight samples at once, a sample took 97 s on average.
+The clean-clone run of ``.ci/run`` on commit 427c732 took 25.7 minutes (1544 s) and
+137 CPU-minutes (8245 s of user time, and 74 s of system time) on 8 cores, measured with
+``/usr/bin/time``, within the aims of 30 minutes and 150 CPU-minutes. The run of 9e706fa before
+the reltol change took 34.1 minutes and 187 CPU-minutes on the same machine. ``signoff run
+signoff/faglo.toml`` took 1478 s of it, ``signoff/core.toml`` 37 s.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - CPU-minutes
+     - Minutes, summed over the runs
      - Each, s
    * - ``offset``
      - 80
-     - 128.9
-     - 97 (at most 114)
+     - 83.2
+     - 62 (at most 69)
    * - ``power``
      - 1
-     - 13.2
-     - 793
+     - 11.2
+     - 672
    * - ``channel``
      - 4
-     - 10.9
-     - 163
-   * - ``restart``
-     - 4
-     - 9.8
-     - 147
+     - 9.1
+     - 136
    * - ``modes``
      - 4
-     - 9.6
-     - 144
-   * - ``model``
+     - 5.4
+     - 81
+   * - ``restart``
      - 4
-     - 7.3
-     - 90 to 127
+     - 4.8
+     - 72
    * - ``standby``
      - 4
-     - 4.3
-     - 64
+     - 3.9
+     - 59
    * - fault ``comparator_tail_awake`` (``standby``)
-     - 4, and a build
-     - 7.2
-     - 71
+     - 4
+     - 3.6
+     - 53
    * - fault ``bias_reference_width`` (``step``)
-     - 4, and a build
-     - 6.2
-     - 60
-   * - ``sar_flow``
-     - 1
-     - 3.9 (wall, 2 threads)
-     - 236
+     - 4
+     - 2.6
+     - 38
    * - ``step``
      - 4
      - 2.0
-     - 30
-   * - SAR faults, ``sar``
-     - 3
-     - 1.4
-     - 23 to 31
+     - 31
    * - ``loop``, ``noise``, ``ac``
      - 4 each
-     - 1.7
-     - 7 to 10
+     - 1.5
+     - 7 to 8
+   * - SAR faults
+     - 2
+     - 0.6
+     - 18
 
 The times are each run's wall time from its log, which with eight runs on eight cores is close
-to its CPU time. ``signoff`` starts ``power`` after the 80 ``offset`` samples, so its 13 minutes
-stand at the end of the run. The drawn core's configuration took 37 s.
+to its CPU time; the command benches ``model``, ``sar`` and ``sar_flow`` leave no such log and
+make up most of the rest. In that run ``signoff`` started ``power`` 689 s after the first run,
+once the 80 ``offset`` samples had all started, and it ended at 1361 s, alone for its last
+388 s; the faults followed, in 112 s.

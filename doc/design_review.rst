@@ -436,8 +436,12 @@ transistor level). Each case below was shown with a failing case. No limit was e
        elsewhere, at a looser truncation check. ``offset`` drops 5.5 us of idle windows,
        ``modes`` wakes from loaded codes instead of settling the pixels, and the standby row
        and its fault run on a short bench of their own. No sample, corner or row was dropped.
-       Open: the clean-clone run of 9e706fa took 34.1 minutes and 187 CPU-minutes, still over
-       the 30 minutes and 150 CPU-minutes that it aims at.
+       The configuration solves at ngspice's default reltol, 1e-3, with step limits at the
+       strobes, through the SR latch's flip and through ``channel``'s search, whose
+       frequencies follow reltol; the decks with the SAR's cells keep 1e-4. Every figure moved
+       by at most 0.014 points of a per cent (the model) or 9 uV, and 80 fresh draws of
+       ``offset`` ran through. The clean-clone run of 427c732 took 25.7 minutes and
+       137 CPU-minutes.
      - The CPU time of each bench in the design notes, from the clean-clone run
    * - S7
      - The bandwidth stretch row was missed at 1.99992 MHz at ss_hot once the gate switches

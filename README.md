@@ -31,11 +31,11 @@ from `vddl` (1.08 to 1.32 V), over 0 to 70 C.
 The core (both pixels, both column followers and the gain stage) is drawn, and every row of the
 channel configuration simulates its extraction. The other blocks are schematics with estimated
 wire loads. The figures below were printed by `signoff run` in the run of `.ci/run` on a clean
-clone of commit 9e706fa on 2026-12-21, at the corners of the specification (tt is 3.3 V,
+clone of commit 427c732 on 2026-12-21, at the corners of the specification (tt is 3.3 V,
 1.2 V, 27 C, ss_cold and ss_hot are 3.0 V, 1.08 V at 0 C and 70 C, ff_cold is 3.6 V, 1.32 V,
 0 C). That run ended SIGNOFF PASS for both configurations, with every row met and all six
-planted faults caught, in 34.1 minutes and 187 CPU-minutes on 8 cores, over the 30 minutes and
-150 CPU-minutes that the run aims at. The SAR runs as Verilated RTL in d_cosim in `channel`, `offset`, `modes` and
+planted faults caught, in 25.7 minutes and 137 CPU-minutes on 8 cores, within the 30 minutes
+and 150 CPU-minutes that the run aims at. The SAR runs as Verilated RTL in d_cosim in `channel`, `offset`, `modes` and
 `restart`, and as kit cells at transistor level in `power` and `standby`. The last five rows of
 the channel table are the project's own, outside the locked limits.
 
@@ -51,14 +51,14 @@ the channel table are the project's own, outside the locked limits.
 | Gain stage phase margin | at least 60 deg | 92.7 | 98.3 | 95.4 | 88.5 | `loop` |
 | Supply power at 3.3 V, 1.2 V, 27 C | at most 0.9 mW | 0.342 | | | | `power` |
 | Gain stage phase margin, core configuration | at least 60 deg | 92.7 | 98.3 | 95.4 | 88.5 | `loop` |
-| Model step against the transistors | at most 10 % | 0.24 | 0.11 | 0.30 | 0.22 | `model` |
+| Model step against the transistors | at most 10 % | 0.25 | 0.12 | 0.29 | 0.22 | `model` |
 | SAR testbench failures around the model | 0 | 0 | | | | `sar` |
 | SAR unknown outputs after reset | 0 | 0 | | | | `sar` |
 | SAR routing and antenna violations | 0 | 0 | | | | `sar_flow` |
 | SAR worst slack, slow Liberty corner, 5 % derate | at least 0 ns | 0.295 | | | | `sar_flow` |
 | SAR worst slack, fast Liberty corner, 5 % derate | at least 0 ns | 0.125 | | | | `sar_flow` |
 | Standby current, asleep, 570 pA in both pixels, SAR as kit cells | at most 1 uA | 0.041 | 0.015 | 0.023 | 0.117 | `standby` |
-| Wake-up error when `cal_done` rises, 400 pA from code 0 and 800 pA from code 63 against 570 pA | at most 2.5 mV | 0.07 | 0.11 | 0.03 | 0.03 | `modes` |
+| Wake-up error when `cal_done` rises, 400 pA from code 0 and 800 pA from code 63 against 570 pA | at most 2.5 mV | 0.06 | 0.12 | 0.03 | 0.04 | `modes` |
 | Wake-up, clock cycles from the fall of `pd` to `cal_done` | at most 20 | 12 | 12 | 12 | 12 | `modes` |
 | Trim range, the smaller side at loaded codes 0 and 63 | at least 120 mV | 172.4 | 187.2 | 186.2 | 159.1 | `modes` |
 | Calibration after a reset in the second strobe, cycles | at most 20 | 9 | 9 | 9 | 9 | `restart` |
@@ -93,8 +93,7 @@ to its own resistor's ends. The lead capacitors were made smaller (about 195 fF 
 1 kohm in each leg (the power-down's feedback switch and its match) raised the step by about
 0.6 %.
 
-Every row is met. `signoff/pending` holds one project row, the run time of `.ci/run`, which is
-over its aim. A row that misses stands there with its reason until it is met. The crossed corners (slow and cold at
+Every row is met, and `signoff/pending` is empty. A row that misses stands there with its reason until it is met. The crossed corners (slow and cold at
 3.6 V, fast and hot at 3.0 V, and the passives against the transistors) are run by `make
 crossings` and recorded in `doc/records/crossings.txt`, with the modes and the standby current
 at the fast and hot crossing. It was made on commit 15904ba, with the solver settings of this
