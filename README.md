@@ -96,8 +96,8 @@ to its own resistor's ends. The lead capacitors were made smaller (about 195 fF 
 Every row is met, and `signoff/pending` is empty. A row that misses stands there with its reason until it is met. The crossed corners (slow and cold at
 3.6 V, fast and hot at 3.0 V, and the passives against the transistors) are run by `make
 crossings` and recorded in `doc/records/crossings.txt`, with the modes and the standby current
-at the fast and hot crossing. It was made on commit 15904ba, with the solver settings of this
-release, and every row passed at every crossing. The DAC transfer over all 64 codes with 20 mismatch samples at tt and ss_cold is run
+at the fast and hot crossing. It was made on commit 15904ba, at this release's reltol but before the
+step limit at the comparator's decisions was added, and every row passed at every crossing. The DAC transfer over all 64 codes with 20 mismatch samples at tt and ss_cold is run
 by `make dac-transfer` and recorded in `doc/records/dac_transfer.txt`, before the DAC's
 break-before-make switches were added.
 
