@@ -20,6 +20,9 @@ XBIAS ibias vbn vbp ib vbu asleep awake vdd 0 faglo_bias
 XDAC p n t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 round roundb vbu vdd 0 faglo_dac
 XCMP out vmid strobe awake cmp vdd vddl 0 faglo_comparator
 XWO out 0 cparasitic c=20f
+XCP p 0 cparasitic c=30f
+XCN n 0 cparasitic c=30f
+XC1 vbu 0 cparasitic c=20f
 CSLICE out 0 0.5p
 
 * Code 100000 awake with the search over, through the kit buffers and level shifters

@@ -1,140 +1,9 @@
 # FAGLO core layout
 
-import os
-import sys
+from draw import (box, bus, drops, dummy, hwire, mos, pin, place, shapes, short, stack, start,
+                  tie, to_outer, via1, vwire, write)
 
-kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
-sys.path[0:0] = [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]
-
-import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev library
-
-LAYERS = {"Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "Via1": 19,
-          "Metal3": 30, "NWell": 31, "ThickGateOx": 44, "Metal4": 50, "Metal5": 67,
-          "TopMetal1": 126}
-WIRE = 0.4
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("faglo_core")
-
-
-# Draw shapes and place PCells
-
-def layer(name, purpose=0):
-    return layout.layer(LAYERS[name], purpose)
-
-
-def box(name, x1, y1, x2, y2):
-    shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-    top.shapes(layer(name)).insert(shape)
-    return shape
-
-
-def hwire(name, x1, x2, y, width=WIRE):
-    return box(name, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
-
-
-def vwire(name, x, y1, y2, width=WIRE):
-    return box(name, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
-
-
-def place(name, x, y, mirror=False, **params):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(x, y))
-    return top.insert(db.DCellInstArray(cell.cell_index(), trans))
-
-
-def shapes(instance, name):
-    region = db.Region(instance.cell.begin_shapes_rec(layer(name))).merged()
-    boxes = (polygon.bbox().to_dtype(layout.dbu) for polygon in region.each())
-    return sorted((instance.dcplx_trans * one for one in boxes), key=lambda one: (one.left, one.bottom))
-
-
-def stack(x, y, bottom, upper):
-    place("via_stack", x, y, b_layer=bottom, t_layer=upper)
-
-
-def via1(x, y):
-    # Widen the 0.16 um contact stripe locally so Via1 keeps its enclosure
-    box("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-    box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box("Metal2", x - 0.25, y - 0.15, x + 0.25, y + 0.15)
-
-
-def pin(name, shape, text):
-    top.shapes(layer(name, 2)).insert(shape)
-    top.shapes(layer(name, 25)).insert(db.DText(text, db.DTrans(shape.center().x, shape.center().y)))
-
-
-def mos(kind, x, y, w, l, ng=1):
-    """Place a transistor centred on x with its Activ from y, and strap it.
-
-    Even contact stripes join on a Metal1 bar below the device ("outer"),
-    odd stripes on a Metal2 bar across its middle ("inner"), and every finger
-    on a contacted poly bar above it ("gate").
-    """
-    # Mirror devices left of the axis
-    width = 0.3 + ng * (float(l[:-1]) + 0.38)
-    mirror = x < 0
-    device = place(kind, x + width / 2 if mirror else x - width / 2, y, mirror, w=w, l=l, ng=ng)
-    fingers = shapes(device, "GatPoly")
-    stripes = shapes(device, "Metal1")[::-1 if mirror else 1]
-    activ = shapes(device, "Activ")[0]
-    oxide = shapes(device, "ThickGateOx")[0]
-
-    # Contact the gates beyond the PCell's own oxide edge
-    bar = oxide.top + 0.1
-    for finger in fingers:
-        box("GatPoly", finger.left, finger.top, finger.right, bar + 0.4)
-        box("Cont", finger.center().x - 0.08, bar + 0.12, finger.center().x + 0.08, bar + 0.28)
-    box("GatPoly", fingers[0].left, bar, fingers[-1].right, bar + 0.4)
-    gate = box("Metal1", fingers[0].left, bar + 0.03, fingers[-1].right, bar + 0.37)
-
-    # Join the outer stripes below
-    outer_stripes = stripes[0::2]
-    for stripe in outer_stripes:
-        box("Metal1", stripe.left, activ.bottom - 0.8, stripe.right, stripe.bottom)
-    outer = box("Metal1", min(one.left for one in outer_stripes), activ.bottom - 0.8,
-                max(one.right for one in outer_stripes), activ.bottom - 0.5)
-
-    # Join the inner stripes on Metal2
-    inner_stripes = stripes[1::2]
-    middle = activ.center().y
-    for stripe in inner_stripes:
-        via1(stripe.center().x, middle)
-    inner = box("Metal2", min(one.center().x for one in inner_stripes) - 0.25, middle - 0.15,
-                max(one.center().x for one in inner_stripes) + 0.25, middle + 0.15)
-    return {"gate": gate, "outer": outer, "inner": inner, "activ": activ}
-
-
-def tie(kind, x, y, width):
-    """Place a tap centred on x with its Activ from y, and return its Metal1."""
-    tap = place(kind, x - width / 2, y, w=f"{width}u", l="1u")
-    return shapes(tap, "Metal1")[0]
-
-
-def to_outer(device, tap):
-    """Join a tap under a device to the device's outer bar."""
-    x = device["outer"].center().x
-    half = min(tap.width(), device["outer"].width()) / 2
-    box("Metal1", x - half, tap.top - 0.1, x + half, device["outer"].bottom + 0.1)
-
-
-def dummy(kind, x, y, w, l, ng):
-    """Place a row-end dummy and tie its gate, outer and inner bars together
-    on a Metal1 strip at its far side."""
-    device = mos(kind, x, y, w, l, ng)
-    activ = device["activ"]
-    tie_x = activ.right + 0.45 if x > 0 else activ.left - 0.45
-    for part in ("gate", "outer"):
-        shape = device[part]
-        box("Metal1", min(shape.left, tie_x), shape.bottom, max(shape.right, tie_x), shape.top)
-    vwire("Metal1", tie_x, device["outer"].center().y, device["gate"].center().y)
-    inner = device["inner"]
-    box("Metal2", min(inner.left, tie_x), inner.bottom, max(inner.right, tie_x), inner.top)
-    via1(tie_x, inner.center().y)
-    return device
+start("faglo_core")
 
 
 # Set out the floorplan
@@ -307,26 +176,6 @@ box("Metal1", VSS_X - 0.35, top_tap.bottom, top_tap.left, top_tap.top)
 stack(VSS_X, top_tap.center().y, "Metal1", "Metal3")
 
 
-# Connect the follower rows
-def bus(y, drops, label=None, reach=()):
-    """Run a Metal4 bus at y, at least across reach, and drop to each
-    (x, y, layer) terminal on Metal3."""
-    xs = [x for x, _, _ in drops] + list(reach)
-    wire = hwire("Metal4", min(xs), max(xs), y)
-    for x, terminal_y, terminal_layer in drops:
-        if terminal_layer != "Metal3":
-            stack(x, terminal_y, terminal_layer, "Metal3")
-        vwire("Metal3", x, terminal_y, y, 0.7)
-        stack(x, y, "Metal3", "Metal4")
-    if label:
-        pin("Metal4", wire, label)
-    return wire
-
-
-def drops(devices, part, layer_name):
-    return [(device[part].center().x, device[part].center().y, layer_name) for device in devices]
-
-
 # Every reference bus spans the whole row like its signal bus, so both carry
 # the same wiring.
 sig, ref = [sinks[0], sinks[3]], [sinks[1], sinks[2]]
@@ -368,13 +217,6 @@ bus(363.7, [(pixels[side]["upper"]["gate"].center().x, pixels[side]["upper"]["ga
 bus(364.6, [(pixels[side]["select"]["gate"].center().x, pixels[side]["select"]["gate"].center().y, "Metal1")
                       for side in ("sig", "ref")], "sel_n")
 
-
-def short(device):
-    """Join a single-finger device's drain to its source under it."""
-    x = device["inner"].center().x
-    outer = device["outer"]
-    box("Metal1", min(outer.left, x - 0.08), outer.bottom, max(outer.right, x + 0.08), outer.top)
-    box("Metal1", x - 0.08, outer.bottom, x + 0.08, device["activ"].center().y)
 
 
 # Place the gate switches, their dummies and the follower drain switches above the pixels
@@ -554,8 +396,4 @@ pin("Metal3", out, "out")
 box("ThickGateOx", -23.0, 314.4, 23.0, gate_top + 0.3)
 box("ThickGateOx", -23.0, -56.5, 23.5, -18.2)
 
-# Write the GDS
-output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/faglo_core.gds"
-os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
-layout.write(output)
-print(f"wrote {output}")
+write("build/gds/faglo_core.gds")

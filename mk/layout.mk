@@ -1,20 +1,37 @@
-# Drawn core targets
+# Drawn block targets
+# Each drawn block has a layout script, layout/CELL.py, that writes build/gds/CELL.gds. Magic's
+# extraction of it (signoff extract) lands in build/extracted/CELL.spice, and the netlist that
+# the sign-off simulates, with the fingers of each schematic device merged, in
+# build/merged/CELL.spice.
 
-LAYOUT_GDS := build/gds/faglo_core.gds
-LAYOUT_PNG := doc/faglo_core_layout.png
+DRAWN      := faglo_core faglo_dac faglo_comparator faglo_level_up faglo_bias faglo_hold
+DRAWN_GDS  := $(wildcard $(DRAWN:%=layout/%.py))
+LAYOUT_GDS := $(patsubst layout/%.py,build/gds/%.gds,$(DRAWN_GDS))
+MERGED     := $(patsubst layout/%.py,build/merged/%.spice,$(DRAWN_GDS))
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: layout layout-png
 
-layout: $(LAYOUT_GDS)
+layout: $(MERGED)
 
-# Draw the core with the kit's PCells
+# Draw a block with the kit's PCells
 # Each build gets a temporary folder of its own, because the kit's PCell library writes and
-# removes a preprocessed module of a fixed name there, and the two layout faults build at once.
-$(LAYOUT_GDS): layout/faglo_core.py mk/layout.mk
-	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(PYTHON_EXE) layout/faglo_core.py $@; \
+# removes a preprocessed module of a fixed name there, and two layout faults may build at once.
+build/gds/%.gds: layout/%.py layout/draw.py
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(PYTHON_EXE) layout/$*.py $@; \
 	status=$$?; rm -rf $$scratch; exit $$status
 
-# Render the core for the documentation
+# Extract it with Magic, matched to the schematic
+build/extracted/%.spice: build/gds/%.gds $(wildcard spice/*.spice)
+	signoff extract signoff/$(patsubst faglo_%,%,$*).toml $*
+
+# Merge the fingers of each schematic device
+build/merged/%.spice: build/extracted/%.spice scripts/merge_fingers.py
+	python3 scripts/merge_fingers.py spice/$*.spice $* $< $@
+
+# Render each drawn block for the documentation
 layout-png: $(LAYOUT_GDS) layout/render.py
-	$(PYTHON_EXE) layout/render.py $(LAYOUT_GDS) $(LAYOUT_PNG)
+	for gds in $(LAYOUT_GDS); do \
+	    cell=$$(basename $$gds .gds); \
+	    $(PYTHON_EXE) layout/render.py $$gds doc/$${cell}_layout.png || exit 1; \
+	done

@@ -37,9 +37,15 @@ XDAC p n t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 round roundb vbu vdd vss fagl
 * Comparator against midscale
 XCMP out vmid strobe awake cmp vdd vddl vss faglo_comparator
 
-* Wires from the gain stage to the comparator and on to the SAR
+* Wires between the blocks, estimated until the analog top is drawn
+* From the gain stage to the comparator and on to the SAR, from the DAC to the gain stage, and
+* from the bias to the DAC. The DAC's and the bias's were inside those blocks before they were
+* drawn.
 XWO out vss cparasitic c=20f
 XWC cmp vss cparasitic c=10f
+XCP p vss cparasitic c=30f $ DAC to the gain stage
+XCN n vss cparasitic c=30f
+XC1 vbu vss cparasitic c=20f $ bias to the DAC
 
 * Bias clamps after the pixel hold
 * The clamps follow sleep only once hold has risen, so that every gate switch is open before a

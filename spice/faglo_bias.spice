@@ -1,7 +1,5 @@
 * FAGLO bias
 
-.include faglo_dac_unit.spice
-
 .subckt faglo_bias ibias vbn vbp ib vbu sleep sleepb vdd vss
 
 * Input switch
@@ -23,7 +21,12 @@ XMN2 ib vbn vss vss sg13_hv_nmos w=5u l=2u
 * DAC unit reference
 * 1 uA into 32 diode-connected unit stacks gives 31 nA a unit at the gate voltage vbu.
 XMP2 vbu vbp vdd vdd sg13_hv_pmos w=2u l=2u
-XU vbu vbu vss faglo_dac_unit fingers=32
+* The units are those of the DAC, each level of the stack one device of 32 fingers, written
+* out for LVS in the order of the earlier unit subcircuit.
+XUM1 vbu vbu u_1 vss sg13_hv_nmos w=9.6u l=10u ng=32 as=3.264p ad=3.264p ps=40.96u pd=40.96u
+XUM2 u_1 vbu u_2 vss sg13_hv_nmos w=9.6u l=10u ng=32 as=3.264p ad=3.264p ps=40.96u pd=40.96u
+XUM3 u_2 vbu u_3 vss sg13_hv_nmos w=9.6u l=10u ng=32 as=3.264p ad=3.264p ps=40.96u pd=40.96u
+XUM4 u_3 vbu vss vss sg13_hv_nmos w=9.6u l=10u ng=32 as=3.264p ad=3.264p ps=40.96u pd=40.96u
 
 * Sleep clamps
 * Every gate line is held while asleep, so no mirror conducts and none floats. vbu needs
@@ -31,8 +34,5 @@ XU vbu vbu vss faglo_dac_unit fingers=32
 XCN vbn sleep vss vss sg13_hv_nmos w=1u l=0.6u
 XCP vbp sleepb vdd vdd sg13_hv_pmos w=1u l=0.5u
 XCI ib sleepb vdd vdd sg13_hv_pmos w=1u l=0.5u
-
-* Wire to the DAC
-XC1 vbu vss cparasitic c=20f
 
 .ends faglo_bias

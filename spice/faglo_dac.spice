@@ -1,7 +1,5 @@
 * FAGLO trim DAC
 
-.include faglo_dac_unit.spice
-
 .subckt faglo_dac p n trim5 trim4 trim3 trim2 trim1 trim0 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0
 + search searchb vbu vdd vss
 
@@ -21,30 +19,63 @@ XS1D d1 trimb1 e1 vss sg13_hv_nmos w=1u l=0.6u
 XS0P p trim0 c0 vss sg13_hv_nmos w=1u l=0.6u
 XS0D d0 trimb0 e0 vss sg13_hv_nmos w=1u l=0.6u
 
-* Binary bits
-* Each bit is one stack of 2^k unit fingers. The bits must draw apart, but the units of one bit
-* need not, and one instance draws the mismatch of its units taken together.
-XB5 d5 vbu vss faglo_dac_unit fingers=32
-XB4 d4 vbu vss faglo_dac_unit fingers=16
-XB3 d3 vbu vss faglo_dac_unit fingers=8
-XB2 d2 vbu vss faglo_dac_unit fingers=4
-XB1 d1 vbu vss faglo_dac_unit fingers=2
-XB0 d0 vbu vss faglo_dac_unit
+* Unit stacks
+* A unit is four 0.3u/10u devices in series from its drain to vss, all gates on vbu. One
+* 0.3u/10u device at 31 nA shows about 5.8 % current mismatch, the stack of four about 1.7 %.
+* The parallel units of one group are the fingers of one device at each level of the stack,
+* with their inner nodes strapped together, so each finger keeps the 0.3u width and the kit
+* scales the threshold and mobility mismatch by the whole area. Its 3 nm width term is drawn
+* once a device, so the DNL spread comes out 15 to 25 % lower than with separate stacks. A
+* multiplier m would copy one 0.3u width draw into every unit and double the spread of a
+* 32-unit bit. The junctions are those of separate unit stacks, 0.102p and 1.28u a finger.
+* Widths are written out so that LVS reads them, and the devices keep the order of the
+* earlier unit subcircuit, so each seed draws the same mismatch.
+
+* Binary bits, 32 to 1 units
+XB5M1 d5 vbu b5_1 vss sg13_hv_nmos w=9.6u l=10u ng=32 as=3.264p ad=3.264p ps=40.96u pd=40.96u
+XB5M2 b5_1 vbu b5_2 vss sg13_hv_nmos w=9.6u l=10u ng=32 as=3.264p ad=3.264p ps=40.96u pd=40.96u
+XB5M3 b5_2 vbu b5_3 vss sg13_hv_nmos w=9.6u l=10u ng=32 as=3.264p ad=3.264p ps=40.96u pd=40.96u
+XB5M4 b5_3 vbu vss vss sg13_hv_nmos w=9.6u l=10u ng=32 as=3.264p ad=3.264p ps=40.96u pd=40.96u
+XB4M1 d4 vbu b4_1 vss sg13_hv_nmos w=4.8u l=10u ng=16 as=1.632p ad=1.632p ps=20.48u pd=20.48u
+XB4M2 b4_1 vbu b4_2 vss sg13_hv_nmos w=4.8u l=10u ng=16 as=1.632p ad=1.632p ps=20.48u pd=20.48u
+XB4M3 b4_2 vbu b4_3 vss sg13_hv_nmos w=4.8u l=10u ng=16 as=1.632p ad=1.632p ps=20.48u pd=20.48u
+XB4M4 b4_3 vbu vss vss sg13_hv_nmos w=4.8u l=10u ng=16 as=1.632p ad=1.632p ps=20.48u pd=20.48u
+XB3M1 d3 vbu b3_1 vss sg13_hv_nmos w=2.4u l=10u ng=8 as=0.816p ad=0.816p ps=10.24u pd=10.24u
+XB3M2 b3_1 vbu b3_2 vss sg13_hv_nmos w=2.4u l=10u ng=8 as=0.816p ad=0.816p ps=10.24u pd=10.24u
+XB3M3 b3_2 vbu b3_3 vss sg13_hv_nmos w=2.4u l=10u ng=8 as=0.816p ad=0.816p ps=10.24u pd=10.24u
+XB3M4 b3_3 vbu vss vss sg13_hv_nmos w=2.4u l=10u ng=8 as=0.816p ad=0.816p ps=10.24u pd=10.24u
+XB2M1 d2 vbu b2_1 vss sg13_hv_nmos w=1.2u l=10u ng=4 as=0.408p ad=0.408p ps=5.12u pd=5.12u
+XB2M2 b2_1 vbu b2_2 vss sg13_hv_nmos w=1.2u l=10u ng=4 as=0.408p ad=0.408p ps=5.12u pd=5.12u
+XB2M3 b2_2 vbu b2_3 vss sg13_hv_nmos w=1.2u l=10u ng=4 as=0.408p ad=0.408p ps=5.12u pd=5.12u
+XB2M4 b2_3 vbu vss vss sg13_hv_nmos w=1.2u l=10u ng=4 as=0.408p ad=0.408p ps=5.12u pd=5.12u
+XB1M1 d1 vbu b1_1 vss sg13_hv_nmos w=0.6u l=10u ng=2 as=0.204p ad=0.204p ps=2.56u pd=2.56u
+XB1M2 b1_1 vbu b1_2 vss sg13_hv_nmos w=0.6u l=10u ng=2 as=0.204p ad=0.204p ps=2.56u pd=2.56u
+XB1M3 b1_2 vbu b1_3 vss sg13_hv_nmos w=0.6u l=10u ng=2 as=0.204p ad=0.204p ps=2.56u pd=2.56u
+XB1M4 b1_3 vbu vss vss sg13_hv_nmos w=0.6u l=10u ng=2 as=0.204p ad=0.204p ps=2.56u pd=2.56u
+XB0M1 d0 vbu b0_1 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XB0M2 b0_1 vbu b0_2 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XB0M3 b0_2 vbu b0_3 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XB0M4 b0_3 vbu vss vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Centring sink on n, 32 units
-XC n vbu vss faglo_dac_unit fingers=32
+XCM1 n vbu c_1 vss sg13_hv_nmos w=9.6u l=10u ng=32 as=3.264p ad=3.264p ps=40.96u pd=40.96u
+XCM2 c_1 vbu c_2 vss sg13_hv_nmos w=9.6u l=10u ng=32 as=3.264p ad=3.264p ps=40.96u pd=40.96u
+XCM3 c_2 vbu c_3 vss sg13_hv_nmos w=9.6u l=10u ng=32 as=3.264p ad=3.264p ps=40.96u pd=40.96u
+XCM4 c_3 vbu vss vss sg13_hv_nmos w=9.6u l=10u ng=32 as=3.264p ad=3.264p ps=40.96u pd=40.96u
 
 * Rounding sink on n during the search
 * Two unit stacks in series give half a unit, so the search centres the residual within half a step.
 * It follows search and not cal_done, so it stays off through the wake-up wait.
-XH1 dh vbu sh faglo_dac_unit
-XH2 sh vbu vss faglo_dac_unit
+XH1M1 dh vbu h1_1 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XH1M2 h1_1 vbu h1_2 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XH1M3 h1_2 vbu h1_3 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XH1M4 h1_3 vbu sh vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XH2M1 sh vbu h2_1 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XH2M2 h2_1 vbu h2_2 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XH2M3 h2_2 vbu h2_3 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XH2M4 h2_3 vbu vss vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XSHN n search ch vss sg13_hv_nmos w=1u l=0.6u
 XSHD dh searchb eh vss sg13_hv_nmos w=1u l=0.6u
-
-* Wires to the gain stage
-XCP p vss cparasitic c=30f
-XCN n vss cparasitic c=30f
 
 * Break-before-make switches
 * The level shifters raise one output before the other falls. With both switches of a bit on,
