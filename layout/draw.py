@@ -102,10 +102,10 @@ def mos(kind, x, y, w, l, ng=1):
     fingers = shapes(device, "GatPoly")
     stripes = shapes(device, "Metal1")[::-1 if mirror else 1]
     activ = shapes(device, "Activ")[0]
-    oxide = shapes(device, "ThickGateOx")[0]
+    oxide = shapes(device, "ThickGateOx")
 
-    # Contact the gates beyond the PCell's own oxide edge
-    bar = oxide.top + 0.1
+    # Contact the gates beyond the PCell's own oxide edge, or above the Activ of a thin device
+    bar = oxide[0].top + 0.1 if oxide else activ.top + 0.25
     for finger in fingers:
         box("GatPoly", finger.left, finger.top, finger.right, bar + 0.4)
         box("Cont", finger.center().x - 0.08, bar + 0.12, finger.center().x + 0.08, bar + 0.28)
