@@ -11,6 +11,7 @@ MERGED     := $(patsubst layout/%.py,build/merged/%.spice,$(DRAWN_GDS))
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: layout layout-png
+.PRECIOUS: build/gds/%.gds build/extracted/%.spice
 
 layout: $(MERGED)
 
@@ -23,7 +24,7 @@ build/gds/%.gds: layout/%.py layout/draw.py
 
 # Extract it with Magic, matched to the schematic
 build/extracted/%.spice: build/gds/%.gds $(wildcard spice/*.spice)
-	signoff extract signoff/$(patsubst faglo_%,%,$*).toml $*
+	signoff extract mk/extract.toml $*
 
 # Merge the fingers of each schematic device
 build/merged/%.spice: build/extracted/%.spice scripts/merge_fingers.py
