@@ -10,15 +10,16 @@ schematic device are one device again:
   bulk and pair of drain and source nets, with their widths and junction areas and perimeters
   added, and as many gate fingers as were drawn;
 - every other schematic device (resistor, capacitor) is the extracted device on its nets;
-- extracted devices that the schematic lacks (dummies) follow in Magic's order, except those
-  whose terminals all lie on one net, which conduct nothing and load no net;
+- extracted devices that the schematic lacks follow in Magic's order, except dummies: a device
+  whose terminals all lie on one net loads nothing, and a transistor whose drain, gate and
+  source lie on one net conducts nothing and only adds a junction to its bulk. Dropping them
+  keeps the mismatch draws of the blocks netlisted after this one;
 - every line that is not a device (Magic's wiring capacitors, the floating nets of resistor
   bodies) is kept as Magic wrote it.
 
 Since the kit draws each device's mismatch in netlist order, the merged netlist draws for
 each seed what the schematic draws. The script fails when a schematic device finds no
-extracted device, when an extracted finger fits no schematic device, or when the widths
-differ by more than 1 %.
+extracted device of its model, size and nets, or finds more than one.
 
 Usage: merge_fingers.py SCHEMATIC CELL MAGIC_NETLIST OUTPUT
 """
@@ -281,8 +282,8 @@ def merge(schematic, magic, ports):
     for device in magic:
         if id(device) in used or len(set(device["nodes"])) == 1:
             continue
-        if device["model"] in MOS and not reverse.keys() & set(device["nodes"]) - {"vss", "vdd"}:
-            pass
+        if device["model"] in MOS and len(set(device["nodes"][:3])) == 1:
+            continue
         words = " ".join(f"{key}={text}" for key, text in device["params"].items())
         extras.append(f"{device['name']} {' '.join(device['nodes'])} {device['model']} {words}")
     return merged, extras

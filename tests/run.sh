@@ -32,6 +32,7 @@ run "pixel wake-up summary" python3 -m unittest -v tests.test_pixel_wake
 run "datasheet plot readers" python3 -m unittest -v tests.test_plots
 run "SAR netlist writer" python3 -m unittest -v tests.test_sar_netlist
 run "wake-up record" python3 -m unittest -v tests.test_wake_record
+run "finger merge" python3 -m unittest -v tests.test_merge_fingers
 run "HV length review of spice/" python3 tests/check_lengths.py spice/*.spice
 
 for name in "${missed[@]}"; do

@@ -1,0 +1,9 @@
+* merge_cell, extracted by Magic, one finger of the pair missing
+.subckt merge_cell in out bias vdd vss
+X0 vdd out out vdd sg13_hv_pmos ad=0.5p pd=3u as=0.7p ps=4u w=2u l=0.5u pre_layout=0
+X1 tail in out vss sg13_hv_nmos ad=0.4p pd=2.5u as=0.6p ps=3.5u w=4u l=1u pre_layout=0
+X2 net_7_1 in vss rppd l=20u w=2u b=0
+X6 tail bias vss vss sg13_hv_nmos ad=1p pd=5u as=1p ps=5u w=4u l=2u pre_layout=0
+X7 out vss cap_cmim l=5u w=5u
+X8 out net_7_1 vss rppd l=20u w=2u b=0
+.ends
