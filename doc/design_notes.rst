@@ -969,3 +969,19 @@ to its CPU time; the command benches ``model``, ``sar`` and ``sar_flow`` leave n
 make up most of the rest. In that run ``signoff`` started ``power`` 689 s after the first run,
 once the 80 ``offset`` samples had all started, and it ended at 1361 s, alone for its last
 388 s; the faults followed, in 112 s.
+
+Bias mirror fingers
+-------------------
+
+The first cut of ``layout/faglo_bias.py`` drew every mirror device in 1 um fingers, so that the
+rows would match finger for finger. Its extraction sank 5.51 uA into ``ib`` at ff_cold, above the
+5.5 uA limit of the ``ota_bias`` row, against 5.37 uA on the schematic. With 10 uA in the
+reference diode, ``vbn`` came out 10 mV lower at tt (0.782 V against 0.792 V), because the kit's
+model gives a narrow finger a lower threshold than the schematic's single wide device. The same
+shift would have moved ``vbn`` away from the column sinks, whose fingers are 4 um wide.
+
+The mirror devices are now drawn in fingers as wide as the schematic allows: ``XMN0`` as two of
+5 um, ``XMN1`` and ``XMN2`` as one each, and the PMOS mirror in 2 um fingers. Devices of
+different finger widths are aligned at the top of their Activ, so that their gate bars join in
+one line. The extracted ``ib`` is then 5.29, 5.23, 5.21 and 5.38 uA at tt, ss_cold, ss_hot and
+ff_cold, against 5.28, 5.23, 5.18 and 5.37 uA on the schematic.
