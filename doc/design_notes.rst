@@ -976,8 +976,8 @@ Bias mirror fingers
 The first cut of ``layout/faglo_bias.py`` drew every mirror device in 1 um fingers, so that the
 rows would match finger for finger. Its extraction sank 5.51 uA into ``ib`` at ff_cold, above the
 5.5 uA limit of the ``ota_bias`` row, against 5.37 uA on the schematic. With 10 uA in the
-reference diode, ``vbn`` came out 10 mV lower at tt (0.782 V against 0.792 V), because the kit's
-model gives a narrow finger a lower threshold than the schematic's single wide device. The same
+reference diode, ``vbn`` came out 10 mV lower at tt (0.782 V against 0.792 V): the kit's model
+gives ten 1 um fingers a lower gate voltage than one 10 um device at the same current. The same
 shift would have moved ``vbn`` away from the column sinks, whose fingers are 4 um wide.
 
 The mirror devices are now drawn in fingers as wide as the schematic allows: ``XMN0`` as two of
@@ -985,3 +985,8 @@ The mirror devices are now drawn in fingers as wide as the schematic allows: ``X
 different finger widths are aligned at the top of their Activ, so that their gate bars join in
 one line. The extracted ``ib`` is then 5.29, 5.23, 5.21 and 5.38 uA at tt, ss_cold, ss_hot and
 ff_cold, against 5.28, 5.23, 5.18 and 5.37 uA on the schematic.
+
+The unit reference was first drawn as sixteen rows of eight 0.3/10 um fingers, four rows a
+level, and took 7013 um2 for the block. It is now one column of the shared unit array
+(``unit_array`` in ``layout/draw.py``), whose 32 rows share their gate fingers, and the block
+measures 3369 um2 with the same ``ib``.

@@ -1,7 +1,7 @@
 # FAGLO bias layout
 
-from draw import (box, bus, dummy, hwire, mos, pin, stack, start, tie, to_outer, via1, vwire,
-                  write)
+from draw import (box, bus, dummy, mos, pin, stack, start, strap, tie, to_outer, unit_array,
+                  via1, vwire, write)
 
 start("faglo_bias")
 
@@ -9,7 +9,7 @@ start("faglo_bias")
 # Set out the floorplan
 # The NMOS mirror row sits at the bottom on its substrate tap, the PMOS mirror row above it in
 # its own n-well, and the unit reference above both. The buses between the two mirror rows run
-# on Metal4 with their drops on Metal3, and the unit levels join on Metal3 trunks at the right.
+# on Metal4 with their drops on Metal3.
 GAP = 2.0
 CLAMP_GAP = 3.0
 VSS_X, VDD_X = -10.0, -12.0
@@ -134,63 +134,41 @@ bus(BUS_Y + 3.6, [at(nmos["XSW"], "gate", sleepb_n_x, "Metal1"),
           at(pmos["XCP"], "gate", sleepb_x, "Metal1")], "sleepb")
 
 
-def widen(device, size):
-    """Lengthen the Metal1 under each inner via of a 0.3 um finger to the minimum area."""
-    activ, pitch = device["activ"], float(size[1][:-1]) + 0.38
-    for index in range(size[2] // 2):
-        x = device["inner"].left + 0.25 + 2 * index * pitch
-        box("Metal1", x - 0.105, activ.bottom - 0.15, x + 0.105, activ.top + 0.15)
-
-
 # Place the unit reference
-# Each level of the 32 unit stacks is one device of 32 fingers, drawn as four rows of eight.
-# The levels climb in groups of four rows from vss, each group on its own substrate tap, and
-# every row reaches its nets on the trunks at the right.
-UNIT = ("2.4u", "10u", 8)
-UNIT_X = left["activ"].left + span(UNIT[1], UNIT[2]) / 2
-UNIT_PITCH, GROUP_PITCH = 2.6, 12.0
-UNIT_TAP = 22.6
-LEVELS = [("XUM4", "vss", "u_3"),
-          ("XUM3", "u_3", "u_2"),
-          ("XUM2", "u_1", "u_2"),
-          ("XUM1", "u_1", "vbu")]
-units = []
-for group in range(4):
-    base = UNIT_TAP + group * GROUP_PITCH
-    tap = tie("ptap1", UNIT_X, base, span(UNIT[1], UNIT[2]))
-    box("Metal1", VSS_X - 0.35, tap.bottom, tap.left, tap.top)
-    stack(VSS_X, tap.center().y, "Metal1", "Metal3")
-    for level, (name, outer, inner) in enumerate(LEVELS):
-        device = mos("nmosHV", UNIT_X, base + 2.4 + level * UNIT_PITCH, *UNIT)
-        widen(device, UNIT)
-        if outer == "vss":
-            to_outer(device, tap)
-        units.append((device, outer, inner))
-top_y = units[-1][0]["gate"].top
+# The 32 unit stacks are one column of the shared unit array, each row four fingers in series.
+# Each stripe column is strapped across all rows on a Metal3 track over the finger to its right
+# (over the last finger for vss), so each level is one device of 32 fingers as in the schematic.
+ARRAY_X, ARRAY_Y = 4.0, 25.0
+array = unit_array(ARRAY_X, ARRAY_Y, 32)
+stripes, rows = array["stripes"], array["rows"]
+bottom_gate, top_gate = array["gates"]
+low_rail, high_rail = array["rails"]
+NETS = ["vbu", "u_1", "u_2", "u_3", "vss"]
+tracks = {net: stripe + 0.66 for net, stripe in zip(NETS, stripes)}
+tracks["vss"] = stripes[-1] - 0.66
+for row_y in rows:
+    for net, stripe in zip(NETS, stripes):
+        strap(stripe, row_y, tracks[net])
+for net in ("u_1", "u_2", "u_3"):
+    vwire("Metal3", tracks[net], rows[0], rows[-1], 0.3)
 
-# Join the levels on their trunks
-edge = max(device["activ"].right for device, _, _ in units)
-TRUNKS = {"u_3": edge + 1.5, "u_2": edge + 3.0, "u_1": edge + 4.5, "vbu": edge + 6.0}
-for device, outer, inner in units:
-    if outer != "vss":
-        y = device["outer"].center().y
-        box("Metal1", device["outer"].right - 0.1, device["outer"].bottom, TRUNKS[outer], device["outer"].top)
-        stack(TRUNKS[outer], y, "Metal1", "Metal3")
-    y = device["inner"].center().y
-    box("Metal2", device["inner"].right - 0.1, device["inner"].bottom, TRUNKS[inner], device["inner"].top)
-    stack(TRUNKS[inner], y, "Metal2", "Metal3")
-    y = device["gate"].center().y
-    box("Metal1", device["gate"].right - 0.1, device["gate"].bottom, TRUNKS["vbu"], device["gate"].top)
-    stack(TRUNKS["vbu"], y, "Metal1", "Metal3")
-low = UNIT_TAP + 2.4 - 0.65
-for net, x in TRUNKS.items():
-    vwire("Metal3", x, low, top_y, 0.7)
-vwire("Metal3", TRUNKS["vbu"], VBU_Y, low, 0.7)
-bus(VBU_Y, [at(pmos["XMP2"], "inner"), (TRUNKS["vbu"], VBU_Y, "Metal3")], "vbu")
+# Join vbu to the gate bars and down to the mirror, and vss to the rails
+vwire("Metal3", tracks["vbu"], VBU_Y, top_gate.center().y, 0.3)
+for bar in (bottom_gate, top_gate):
+    stack(tracks["vbu"], bar.center().y, "Metal1", "Metal3")
+bus(VBU_Y, [at(pmos["XMP2"], "inner"), (tracks["vbu"], VBU_Y, "Metal3")], "vbu")
+vwire("Metal3", tracks["vss"], low_rail.center().y, high_rail.center().y, 0.3)
+for rail in (low_rail, high_rail):
+    stack(tracks["vss"], rail.center().y, "Metal1", "Metal3")
+    box("Metal1", VSS_X - 0.35, rail.bottom, rail.left, rail.top)
+    stack(VSS_X, rail.center().y, "Metal1", "Metal3")
+top_y = high_rail.top
 
 
-# Run the ground trunk and cover every transistor with thick oxide
+# Run the ground trunk and cover the mirror rows with thick oxide
 pin("Metal3", vwire("Metal3", VSS_X, TAP_N, top_y, 1.0), "vss")
-box("ThickGateOx", VSS_X + 1.0, TAP_N - 0.6, TRUNKS["vbu"] - 0.6, top_y + 0.3)
+pmos_top = max(device["gate"].top for device in list(pmos.values()) + ends)
+rows_end = max(device["activ"].right for device in list(nmos.values()) + list(pmos.values()))
+box("ThickGateOx", VSS_X + 1.0, TAP_N - 0.6, rows_end + 1.0, pmos_top + 0.3)
 
 write("build/gds/faglo_bias.gds")
