@@ -990,3 +990,26 @@ The unit reference was first drawn as sixteen rows of eight 0.3/10 um fingers, f
 level, and took 7013 um2 for the block. It is now one column of the shared unit array
 (``unit_array`` in ``layout/draw.py``), whose 32 rows share their gate fingers, and the block
 measures 3369 um2 with the same ``ib``.
+
+Trim DAC layout
+---------------
+
+``layout/faglo_dac.py`` draws the 97 unit stacks as one column of the shared unit array, one
+row a unit, with the LSB in the centre row and every other group in pairs of rows mirrored
+about it. The switch slices sit in one row under the array, and each drain reaches its slice
+through its own row of a Metal4 channel. The block measures 5645 um2. Magic extracts 636
+transistors, which ``scripts/merge_fingers.py`` merges into the schematic's 78.
+
+The kit's ``nmosHV`` PCell takes ``w`` as the width of all its fingers together. A unit drawn
+with ``w=0.3u ng=4`` came out as four 75 nm fingers with no contacts, so each unit row is
+placed with ``w=1.2u ng=4``.
+
+The first DRC run found 485 Metal1 shapes under the 0.09 um2 minimum area (M1.d), one on every
+unit stripe. A stripe is 0.16 x 0.3 um, and the Via1 pad that straps it adds too little, so
+``unit_array`` gives every stripe a 0.3 x 0.32 um Metal1 pad. The same run found three NW.e1
+errors, because an ``ntap1`` inside thick oxide needs 0.62 um of NWell around it. The slices'
+well and oxide were widened to match.
+
+The kit deck's LU.b passes, because it flags only an Activ shape with no part within 20 um of
+a tie, and each unit row reaches the ties at both ends of the array. The middle of a unit row
+lies about 32 um from the nearest tie.
