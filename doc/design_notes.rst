@@ -1012,4 +1012,4 @@ well and oxide were widened to match.
 
 The kit deck's LU.b passes, because it flags only an Activ shape with no part within 20 um of
 a tie, and each unit row reaches the ties at both ends of the array. The middle of a unit row
-lies about 32 um from the nearest tie.
+lies about 33 um from the nearest tie.
