@@ -65,22 +65,4 @@ xhold_pd q q_n q_mid vdd sg13_hv_pmos w=1u l=0.5u
 xout_p cmp q_n vddl vddl sg13_hv_pmos w=2u l=0.5u
 xout_n cmp q_n vss vss sg13_hv_nmos w=1u l=0.6u
 
-* Estimated wire loads
-* Every inner net carries about 2 fF of wiring. Without it the nets between two off devices
-* (q_mid, q_n_mid) are nearly floating, and one mismatch sample stopped mid-strobe with
-* "timestep too small". Each latch node carries about 5 fF, since it runs to the gates of the
-* opposite pair and of its buffer as well. With 2 fF there, regeneration at ff_cold fitted
-* within one step and an offset sample stopped 28 ns into a strobe.
-xwire_latch_p latch_p vss cparasitic c=5f
-xwire_latch_n latch_n vss cparasitic c=5f
-xwire_set set vss cparasitic c=2f
-xwire_clear clear vss cparasitic c=2f
-xwire_q q vss cparasitic c=2f
-xwire_q_n q_n vss cparasitic c=2f
-xwire_q_mid q_mid vss cparasitic c=2f
-xwire_q_n_mid q_n_mid vss cparasitic c=2f
-xwire_tail_1 tail_1 vss cparasitic c=2f
-xwire_tail_2 tail_2 vss cparasitic c=2f
-xwire_tail_3 tail_3 vss cparasitic c=2f
-
 .ends faglo_comparator
