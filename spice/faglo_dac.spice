@@ -3,21 +3,25 @@
 .subckt faglo_dac p n trim5 trim4 trim3 trim2 trim1 trim0 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0
 + search searchb vbu vdd vss
 
+* Junctions are the kit's own estimates, written out. The kit draws a device's mismatch in
+* another branch of its model when they are given, and the extracted netlist gives them, so
+* the schematic does too and each seed draws alike in both.
+
 * Steering switches
 * Each bit's current goes to p when set and to vdd otherwise, so the units never turn off.
 * L = 0.6u and 0.5u because the gates swing rail to rail on vdd.
-XS5P p trim5 c5 vss sg13_hv_nmos w=1u l=0.6u
-XS5D d5 trimb5 e5 vss sg13_hv_nmos w=1u l=0.6u
-XS4P p trim4 c4 vss sg13_hv_nmos w=1u l=0.6u
-XS4D d4 trimb4 e4 vss sg13_hv_nmos w=1u l=0.6u
-XS3P p trim3 c3 vss sg13_hv_nmos w=1u l=0.6u
-XS3D d3 trimb3 e3 vss sg13_hv_nmos w=1u l=0.6u
-XS2P p trim2 c2 vss sg13_hv_nmos w=1u l=0.6u
-XS2D d2 trimb2 e2 vss sg13_hv_nmos w=1u l=0.6u
-XS1P p trim1 c1 vss sg13_hv_nmos w=1u l=0.6u
-XS1D d1 trimb1 e1 vss sg13_hv_nmos w=1u l=0.6u
-XS0P p trim0 c0 vss sg13_hv_nmos w=1u l=0.6u
-XS0D d0 trimb0 e0 vss sg13_hv_nmos w=1u l=0.6u
+XS5P p trim5 c5 vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS5D d5 trimb5 e5 vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS4P p trim4 c4 vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS4D d4 trimb4 e4 vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS3P p trim3 c3 vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS3D d3 trimb3 e3 vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS2P p trim2 c2 vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS2D d2 trimb2 e2 vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS1P p trim1 c1 vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS1D d1 trimb1 e1 vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS0P p trim0 c0 vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS0D d0 trimb0 e0 vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Unit stacks
 * A unit is four 0.3u/10u devices in series from its drain to vss, all gates on vbu. One
@@ -74,8 +78,8 @@ XH2M1 sh vbu h2_1 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28
 XH2M2 h2_1 vbu h2_2 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XH2M3 h2_2 vbu h2_3 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XH2M4 h2_3 vbu vss vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XSHN n search ch vss sg13_hv_nmos w=1u l=0.6u
-XSHD dh searchb eh vss sg13_hv_nmos w=1u l=0.6u
+XSHN n search ch vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSHD dh searchb eh vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Break-before-make switches
 * The level shifters raise one output before the other falls. With both switches of a bit on,
@@ -85,35 +89,35 @@ XSHD dh searchb eh vss sg13_hv_nmos w=1u l=0.6u
 * with only the bits mended its overlap from vdd into n pulled out down by about 170 mV at the
 * end of the search.
 * These devices come last so that every device above keeps its mismatch draw for each seed.
-XS5Q c5 set5 d5 vss sg13_hv_nmos w=1u l=0.6u
-XS5E e5 trim5 vdd vdd sg13_hv_pmos w=1u l=0.5u
-XS4Q c4 set4 d4 vss sg13_hv_nmos w=1u l=0.6u
-XS4E e4 trim4 vdd vdd sg13_hv_pmos w=1u l=0.5u
-XS3Q c3 set3 d3 vss sg13_hv_nmos w=1u l=0.6u
-XS3E e3 trim3 vdd vdd sg13_hv_pmos w=1u l=0.5u
-XS2Q c2 set2 d2 vss sg13_hv_nmos w=1u l=0.6u
-XS2E e2 trim2 vdd vdd sg13_hv_pmos w=1u l=0.5u
-XS1Q c1 set1 d1 vss sg13_hv_nmos w=1u l=0.6u
-XS1E e1 trim1 vdd vdd sg13_hv_pmos w=1u l=0.5u
-XS0Q c0 set0 d0 vss sg13_hv_nmos w=1u l=0.6u
-XS0E e0 trim0 vdd vdd sg13_hv_pmos w=1u l=0.5u
-XSHM ch searching dh vss sg13_hv_nmos w=1u l=0.6u
-XSHE eh search vdd vdd sg13_hv_pmos w=1u l=0.5u
+XS5Q c5 set5 d5 vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS5E e5 trim5 vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS4Q c4 set4 d4 vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS4E e4 trim4 vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS3Q c3 set3 d3 vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS3E e3 trim3 vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS2Q c2 set2 d2 vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS2E e2 trim2 vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS1Q c1 set1 d1 vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS1E e1 trim1 vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS0Q c0 set0 d0 vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS0E e0 trim0 vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSHM ch searching dh vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSHE eh search vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Set gates, one inverter behind each complement
-XI5N set5 trimb5 vss vss sg13_hv_nmos w=0.5u l=0.6u
-XI5P set5 trimb5 vdd vdd sg13_hv_pmos w=1u l=0.5u
-XI4N set4 trimb4 vss vss sg13_hv_nmos w=0.5u l=0.6u
-XI4P set4 trimb4 vdd vdd sg13_hv_pmos w=1u l=0.5u
-XI3N set3 trimb3 vss vss sg13_hv_nmos w=0.5u l=0.6u
-XI3P set3 trimb3 vdd vdd sg13_hv_pmos w=1u l=0.5u
-XI2N set2 trimb2 vss vss sg13_hv_nmos w=0.5u l=0.6u
-XI2P set2 trimb2 vdd vdd sg13_hv_pmos w=1u l=0.5u
-XI1N set1 trimb1 vss vss sg13_hv_nmos w=0.5u l=0.6u
-XI1P set1 trimb1 vdd vdd sg13_hv_pmos w=1u l=0.5u
-XI0N set0 trimb0 vss vss sg13_hv_nmos w=0.5u l=0.6u
-XI0P set0 trimb0 vdd vdd sg13_hv_pmos w=1u l=0.5u
-XIHN searching searchb vss vss sg13_hv_nmos w=0.5u l=0.6u
-XIHP searching searchb vdd vdd sg13_hv_pmos w=1u l=0.5u
+XI5N set5 trimb5 vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XI5P set5 trimb5 vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XI4N set4 trimb4 vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XI4P set4 trimb4 vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XI3N set3 trimb3 vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XI3P set3 trimb3 vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XI2N set2 trimb2 vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XI2P set2 trimb2 vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XI1N set1 trimb1 vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XI1P set1 trimb1 vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XI0N set0 trimb0 vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XI0P set0 trimb0 vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIHN searching searchb vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIHP searching searchb vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends faglo_dac
