@@ -983,13 +983,30 @@ shift would have moved ``vbn`` away from the column sinks, whose fingers are 4 u
 The mirror devices are now drawn in fingers as wide as the schematic allows: ``XMN0`` as two of
 5 um, ``XMN1`` and ``XMN2`` as one each, and the PMOS mirror in 2 um fingers. Devices of
 different finger widths are aligned at the top of their Activ, so that their gate bars join in
-one line. The extracted ``ib`` is then 5.29, 5.23, 5.21 and 5.38 uA at tt, ss_cold, ss_hot and
+one line. Aligned at the bottom, the gate bar of the 4 um ``XMN1`` ran across the stripes of the
+5 um devices beside it and shorted ``vbn`` to ``vss`` in LVS. The extracted ``ib`` is then 5.29, 5.23, 5.21 and 5.38 uA at tt, ss_cold, ss_hot and
 ff_cold, against 5.28, 5.23, 5.18 and 5.37 uA on the schematic.
 
 The unit reference was first drawn as sixteen rows of eight 0.3/10 um fingers, four rows a
 level, and took 7013 um2 for the block. It is now one column of the shared unit array
 (``unit_array`` in ``layout/draw.py``), whose 32 rows share their gate fingers, and the block
 measures 3369 um2 with the same ``ib``.
+
+Pixel hold layout
+-----------------
+
+The first drawing of ``faglo_hold`` failed two DRC rules at the 40 um charging PMOS. Its far
+end lay more than 20 um from the well tie under its source (LU.a), and the well enclosed that
+tie by less than 0.62 um (NW.e1). A well tie now runs along the whole top of the charging PMOS,
+and the well reaches 0.62 um past both ties.
+
+The extraction adds about 14 fF of wiring to ``ramp`` beside the 14 x 14 um MIM capacitor, 8 fF
+of it to ``vss``. On the block alone the hold delay is 0.658, 0.799, 1.028 and 0.455 us at tt,
+ss_cold, ss_hot and ff_cold, against 0.625, 0.761, 0.979 and 0.430 us on the schematic. The
+``hold_delay`` row holds it between 0.4 and 2.0 us. With the schematic's capacitor widened to
+17.5 and 20 um in a scratch copy, ``benches/blocks/pixel_wake.sp`` at ss_hot gave delays of
+1.50 and 1.93 us and an ``out`` error 10 us after the fall of ``sleep`` of 0.21 and 0.22 mV at
+most, as with the drawn size.
 
 Trim DAC layout
 ---------------
