@@ -9,8 +9,8 @@ VSLEEP sleep 0 0
 VSLEEPB sleepb 0 {vdd}
 
 * OTA bias line held where the gain stage's PMOS diode sits
-* 20u/2u at 5 uA takes about 1.0 V below vdd at every corner.
-VIB ib 0 {vdd - 1.0}
+* Its 20u/2u diode takes 0.79 to 0.90 V at 5 uA over the corners.
+VIB ib 0 {vdd - 0.85}
 
 XDUT ibias vbn vbp ib vbu sleep sleepb vdd 0 faglo_bias
 
