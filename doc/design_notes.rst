@@ -974,18 +974,22 @@ Bias mirror fingers
 -------------------
 
 The first cut of ``layout/faglo_bias.py`` drew every mirror device in 1 um fingers, so that the
-rows would match finger for finger. Its extraction sank 5.51 uA into ``ib`` at ff_cold, above the
-5.5 uA limit of the ``ota_bias`` row, against 5.37 uA on the schematic. With 10 uA in the
-reference diode, ``vbn`` came out 10 mV lower at tt (0.782 V against 0.792 V): the kit's model
-gives ten 1 um fingers a lower gate voltage than one 10 um device at the same current. The same
-shift would have moved ``vbn`` away from the column sinks, whose fingers are 4 um wide.
+rows would match finger for finger. With ``ib`` held 1.0 V below ``vdd``, as the bench did then,
+its extraction sank 5.51 uA into ``ib`` at ff_cold, above the 5.5 uA limit of the ``ota_bias``
+row, against 5.37 uA on the schematic. With 10 uA in the reference diode, ``vbn`` came out
+10 mV lower at tt (0.782 V against 0.792 V): the kit's model gives ten 1 um fingers a lower gate
+voltage than one 10 um device at the same current. The same shift would have moved ``vbn`` away
+from the column sinks, whose fingers are 4 um wide.
 
 The mirror devices are now drawn in fingers as wide as the schematic allows: ``XMN0`` as two of
 5 um, ``XMN1`` and ``XMN2`` as one each, and the PMOS mirror in 2 um fingers. Devices of
 different finger widths are aligned at the top of their Activ, so that their gate bars join in
 one line. Aligned at the bottom, the gate bar of the 4 um ``XMN1`` ran across the stripes of the
-5 um devices beside it and shorted ``vbn`` to ``vss`` in LVS. The extracted ``ib`` is then 5.29, 5.23, 5.21 and 5.38 uA at tt, ss_cold, ss_hot and
-ff_cold, against 5.28, 5.23, 5.18 and 5.37 uA on the schematic.
+5 um devices beside it and shorted ``vbn`` to ``vss`` in LVS. The extracted ``ib`` was then 5.29,
+5.23, 5.21 and 5.38 uA at tt, ss_cold, ss_hot and ff_cold, against 5.28, 5.23, 5.18 and 5.37 uA
+on the schematic. The bench now holds ``ib`` 0.85 V below ``vdd``, where the gain stage's diode
+sits, and the extraction gives 5.32, 5.26, 5.23 and 5.41 uA against 5.30, 5.25, 5.21 and
+5.40 uA.
 
 The unit reference was first drawn as sixteen rows of eight 0.3/10 um fingers, four rows a
 level, and took 7013 um2 for the block. It is now one column of the shared unit array
