@@ -1034,3 +1034,58 @@ well and oxide were widened to match.
 The kit deck's LU.b passes, because it flags only an Activ shape with no part within 20 um of
 a tie, and each unit row reaches the ties at both ends of the array. The middle of a unit row
 lies about 33 um from the nearest tie.
+
+Comparator layout
+-----------------
+
+``layout/faglo_comparator.py`` places the NMOS devices in one row, with the input pair in the
+middle as halves p, n, n, p between two dummies and the four tail devices stacked under it.
+The PMOS devices lie in a second row above a channel of Metal4 tracks, one track a net. NMOS
+terminals reach their tracks on Metal3 and PMOS terminals on Metal5, so the two rows never
+cross. The drain capacitors sit side by side above the channel, and the reference filter's
+resistor lies between the filter capacitor and the ``inn`` pin. The block measures 4654 um2.
+Magic extracts 32 transistors, which ``scripts/merge_fingers.py`` merges into the
+schematic's 28 (the two dummies are dropped). The estimated wire loads are gone from the
+schematic, and no kit capacitor was added in their place.
+
+The first track order left ``latch_p`` 2.1 fF heavier than ``latch_n`` and ``drain_n`` 2.4 fF
+heavier than ``drain_p`` in the extraction. The extracted block then decided wrongly at 1 mV
+and still at 2 mV, and decided correctly at 4 mV (tt). The order was changed so that each net
+of a pair has its partner on one side and a like net on the other, every track is made long
+enough to be crossed by the drops of both sides of a pair, and the devices of each pair are
+set out with the same empty columns beside them. This left ``latch_p`` at 24.3 fF against
+23.3 fF and the drains at 14.1 and 14.7 fF. At tt the extracted block then decides 2 mV
+correctly, but still gives 1 for -1 mV after a strobe of either sign, so the offset that the
+layout adds is 1 to 2 mV (the schematic has none). The SAR trims it out with the rest of the
+channel's offset. The remaining difference is mostly coupling from ``set`` to ``latch_p``
+(0.84 fF against 0.38 fF from ``clear`` to ``latch_n``).
+
+The extraction also slows the decision. From the clock edge to the first buffer output
+through half of ``vdd`` at 1 mV, the ``decision`` bench gives these times:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Schematic, ns
+     - 118.8
+     - 128.9
+     - 156.4
+     - 91.7
+   * - Extracted, ns
+     - 209.2
+     - 221.8
+     - 270.0
+     - 163.5
+
+Each latch node carries about 23 fF in the extraction, where the schematic estimated 5 fF.
+
+With the extracted comparator in a copy of ``signoff/faglo.toml``, ``offset`` ran through in
+fresh samples (``--seed 5``) with no "timestep too small" stop. It ran four samples at ff_cold
+and two each at tt, ss_cold and ss_hot. The residuals were 1.05 to 5.67 mV at ff_cold, 1.44
+and 3.27 mV at tt, 0.93 and 1.83 mV at ss_cold, and 0.91 and 1.79 mV at ss_hot. Each sample
+took 39 to 68 s with two runs at once.
