@@ -1089,3 +1089,47 @@ fresh samples (``--seed 5``) with no "timestep too small" stop. It ran four samp
 and two each at tt, ss_cold and ss_hot. The residuals were 1.05 to 5.67 mV at ff_cold, 1.44
 and 3.27 mV at tt, 0.93 and 1.83 mV at ss_cold, and 0.91 and 1.79 mV at ss_hot. Each sample
 took 39 to 68 s with two runs at once.
+
+Merged extractions
+------------------
+
+Magic extracts every drawn finger as its own device. With the core, the DAC and the level
+shifter taken as Magic wrote them, one ``offset`` sample at tt took 124 s, because the DAC
+alone comes back as 636 transistors. ``scripts/merge_fingers.py`` joins the fingers of each
+schematic device again and keeps Magic's wiring capacitance, and the same sample then took
+41 s (two samples at once on an otherwise idle machine for both). The drawn core goes from 112
+transistors to 36, the DAC from 636 to 78 and the level shifter stays at 10. Every
+configuration now simulates the merged netlists (``extracted``), and signoff checks each
+against the schematic and against Magic's capacitance.
+
+The merge first needed the nets that LVS leaves unnamed, such as the taps between the core's
+rppd units, because series resistors are merged for the comparison. It binds a schematic device
+to an extracted one wherever only one fits its model, size and nets found so far, and repeats
+until every device is bound. Dummies whose drain, gate and source lie on one net are dropped,
+because they conduct nothing and would add draws after the block.
+
+Mismatch draws of the merged netlists
+-------------------------------------
+
+The merged netlists at first gave other offsets than the schematic for the same seed (tt sample
+2 untrimmed: -9.7 mV against 9.3 mV), although they list the devices in the schematic's order.
+Printing each device's drawn width and length with ``show`` in a small deck showed that every
+device drew differently, the level shifter too, and that the merged level shifter with its
+junction areas removed drew exactly as the schematic. The kit's MOS model picks one of three
+instance lines from whether ``as`` is given and whether ``ng`` is even, each with its own four
+``agauss`` calls, so a device with drawn junctions takes other random numbers than one whose
+junctions the model estimates. The schematics now give every transistor's junctions as the kit
+would estimate them. They are electrically the same as before, and each of the core's 47
+devices and the level shifter's 10 now draws exactly as in the merged netlist.
+
+Extraction before the merged netlists exist
+-------------------------------------------
+
+A configuration that names its merged netlists (``extracted``) refuses to run, ``signoff
+extract`` too, while one of them is missing. The make rules therefore take Magic's netlists
+from ``mk/extract.toml``, a configuration that lists every drawn block with its layout and
+schematic and nothing else.
+
+A circuit fault in a drawn block rebuilds with ``make -B``. In a copy whose built files are
+newer than the patched sources, a plain ``make`` found the GDS up to date and the merge then
+failed on the stale Magic netlist (``xmn0: no extracted sg13_hv_nmos ... w=100u``).
