@@ -55,13 +55,14 @@ meas tran vmid_level avg v(vmid) from=2.9u to=6.4u
 wrdata modes_trim_waves.txt v(out) v(vmid) v(cal_done)
 
 * Wake-ups from code 0 with 400 pA and from code 63 with 800 pA in the signal pixel
-* A new code disturbs vbu, which settles with a time constant of 0.78 us and moves out by
-* about 0.4 mV at first. Each run therefore sleeps only at 6.45 us, after out has settled to
-* about 10 uV, and the two halves of the microsecond before show its drift.
+* A new code disturbs vbu, which settles with a time constant of about 0.8 us on the
+* schematic and moves out by about 0.4 mV at first. The drawn DAC and bias settle slower, and
+* at 6.45 us out still drifted 17 to 23 uV at code 63. Each run therefore sleeps only at
+* 9.45 us, and the two halves of the microsecond before show its drift.
 foreach signal 400 800
   alterparam i_sig = {$signal}p
   alterparam t_restart=1
-  alterparam t_sleep=6.45u
+  alterparam t_sleep=9.45u
   if $signal = 400
     alterparam code_high=0
     alterparam code_after_restart=0
@@ -70,10 +71,10 @@ foreach signal 400 800
     alterparam code_after_restart=1
   end
   reset
-  tran 10n 37.7u 0 100n
-  meas tran out_before avg v(out) from=5.45u to=6.45u
-  meas tran out_first avg v(out) from=5.45u to=5.95u
-  meas tran out_second avg v(out) from=5.95u to=6.45u
+  tran 10n 40.7u 0 100n
+  meas tran out_before avg v(out) from=8.45u to=9.45u
+  meas tran out_first avg v(out) from=8.45u to=8.95u
+  meas tran out_second avg v(out) from=8.95u to=9.45u
   meas tran t_exit when v(pd)=0.6 fall=1 td=20u
   meas tran t_done when v(cal_done)=0.6 rise=1 td=20u
   meas tran out_wake find v(out) when v(cal_done)=0.6 rise=1 td=20u

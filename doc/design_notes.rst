@@ -1133,3 +1133,13 @@ schematic and nothing else.
 A circuit fault in a drawn block rebuilds with ``make -B``. In a copy whose built files are
 newer than the patched sources, a plain ``make`` found the GDS up to date and the merge then
 failed on the stale Magic netlist (``xmn0: no extracted sg13_hv_nmos ... w=100u``).
+
+Settling before a sleep with the drawn blocks
+---------------------------------------------
+
+With every leaf block extracted, the ``modes`` bench's post script refused the ss_hot run: at
+code 63 ``out`` still drifted 23 uV over the half microsecond before the sleep at 6.45 us
+(17 to 22 uV at the other corners), above the 20 uV within which the bench takes ``out`` as
+settled. The drawn DAC and bias load ``vbu`` more than the schematic's estimates did, so a
+new code settles slower. The runs now sleep at 9.45 us, and the drift is 1 uV at tt and
+ss_hot.
