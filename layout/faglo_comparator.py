@@ -6,71 +6,83 @@ start("faglo_comparator")
 
 
 # Set out the floorplan
-# The NMOS row sits at y = 0 with the input pair centred on x = 0 and the tail stack below it.
-# The PMOS row lies above a channel of Metal4 tracks, one a net. NMOS terminals climb to the
-# tracks on Metal3 and PMOS terminals fall to them on Metal5, so the two rows never cross.
-# The capacitors and the reference filter sit above the channel left of the PMOS row.
-NMOS_Y, PMOS_Y = 0.0, 20.0
-VSS_X, VDD_X, ENABLE_X = -24.0, -22.0, -20.0
-# Each differential net has its partner on one side and a like net on the other (its own
-# gate, or the buffer output it drives), and the gaps keep the inputs and the latch clear of
-# the logic, so the wiring loads both sides alike.
-TRACK_NETS = ["gate_n", "drain_n", "drain_p", "inp", None, "set", "latch_n", "latch_p", "clear",
-              None, "q_n", "q", "cmp", "q_n_mid", "q_mid", "clk"]
-TRACKS = {net: 4.2 + 0.9 * index for index, net in enumerate(TRACK_NETS) if net}
-LABELLED = ("gate_n", "inp", "latch_n", "latch_p", "set", "clear", "q_n", "q", "cmp", "clk")
-# Each track also spans the drops of both sides of every pair that cross it.
-REACH = {"drain_n": (-11.19, 23.5), "drain_p": (-11.19, 23.5), "latch_n": (19.5, 40.0),
-         "latch_p": (19.5, 40.0), "set": (20.0, 48.0), "clear": (20.0, 48.0), "q_n": (20.0, 48.0),
-         "clk": (14.0, 40.0), "inp": (-9.0, 11.0), "gate_n": (-9.0, 11.0)}
+# The differential part is mirror symmetric about x = 0: every device of one half sits at the
+# mirrored place of its partner, with the nets of the two halves swapped. The input pair is a
+# common-centroid row of its own in the middle of the NMOS row. The PMOS row lies above a
+# channel of Metal4 tracks. NMOS terminals climb to the tracks on Metal3 and PMOS terminals
+# and capacitors fall to them on Metal5.
+NMOS_Y, PMOS_Y, CAP_Y = 0.0, 24.2, 29.2
+VSS_X, VDD_X, ENABLE_X = -44.0, -42.0, -40.0
+PARTNER = {"inp": "gate_n", "drain_p": "drain_n", "latch_n": "latch_p", "set": "clear",
+           "q_n": "q", "q_n_mid": "q_mid"}
+PARTNER.update({b: a for a, b in PARTNER.items()})
+# Each pair of tracks lies between two vss shields, so both nets of a pair see the same
+# neighbours. Nets that stay in their own half share one level with their partner. The latch
+# nodes keep an empty slot on each side to hold their load down.
+LEVELS = [["vss"], ["inp"], ["gate_n"], ["vss"], ["drain_p"], ["drain_n"], ["vss"], [],
+          ["latch_n"], [], ["latch_p"], [], ["vss"], ["set", "clear"], ["vss"], ["q_n"], ["q"],
+          ["vss"], ["clk", "q_n_mid", "q_mid"]]
+HALVES = ("set", "clear", "q_n_mid", "q_mid")
+TRACK_PITCH = 0.9
+TRACKS = {}
+SHIELDS = []
+for index, nets in enumerate(LEVELS):
+    y = 4.4 + TRACK_PITCH * index
+    if nets == ["vss"]:
+        SHIELDS.append(y)
+    else:
+        TRACKS.update((net, y) for net in nets)
+LABELLED = ("gate_n", "inp", "latch_n", "latch_p", "set", "clear", "q_n", "q", "clk")
 
 # One line chooses the tail's gate net
 TAIL_GATE = "enable"
 
-ends = {}
+drops = []
 
 
-def up(net, x, y, layer):
-    """Climb from an NMOS terminal to its track on Metal3."""
-    if layer != "Metal3":
-        stack(x, y, layer, "Metal3")
-    vwire("Metal3", x, y, TRACKS[net], 0.7)
-    stack(x, TRACKS[net], "Metal3", "Metal4")
-    ends.setdefault(net, []).append(x)
+def route(net, x, y, layer, side, terminal=True):
+    """Note a drop from a terminal at (x, y) to the net's track.
+
+    side is "up" for a Metal3 climb from below, "down" for a Metal5 fall from above and
+    "rise" for a Metal5 climb from below.
+    """
+    drops.append((net, x, y, layer, side, terminal))
 
 
-def down(net, x, y, layer):
-    """Fall from a PMOS terminal or a capacitor to its track on Metal5."""
-    if layer != "Metal5":
-        stack(x, y, layer, "Metal5")
-    vwire("Metal5", x, y, TRACKS[net], 0.7)
-    stack(x, TRACKS[net], "Metal4", "Metal5")
-    ends.setdefault(net, []).append(x)
+def side_of(x):
+    return -1.0 if x < 0 else 1.0
 
 
 def device(kind, x, y, w, l, gate, inner, outer=None):
     """Place a single-finger device and send its gate, inner and outer terminals to their tracks.
 
-    The inner terminal leaves 1 um right of the centre and the outer 1 um left of it, so the
-    three drops of a device keep their spacing. outer=None leaves the outer bar to a tap.
+    The inner terminal leaves 1 um outwards of the centre and the outer 1 um inwards, so the
+    two halves mirror each other. outer=None leaves the outer bar to a tap.
     """
     part = mos(kind, x, y, w, l)
-    route = up if kind == "nmosHV" else down
-    route(gate, x, part["gate"].center().y, "Metal1")
+    way = "up" if kind == "nmosHV" else "down"
+    sign = side_of(x)
+    route(gate, x, part["gate"].center().y, "Metal1", way)
     inner_bar = part["inner"]
-    box("Metal2", inner_bar.left, inner_bar.bottom, x + 1.25, inner_bar.top)
-    route(inner, x + 1.0, inner_bar.center().y, "Metal2")
+    box("Metal2", inner_bar.left, inner_bar.bottom, x + sign * 1.25, inner_bar.top)
+    route(inner, x + sign * 1.0, inner_bar.center().y, "Metal2", way)
     if outer:
         outer_bar = part["outer"]
         middle = outer_bar.center().y
-        box("Metal1", x - 1.35, middle - 0.31, outer_bar.right, middle + 0.31)
-        route(outer, x - 1.0, outer_bar.center().y, "Metal1")
+        box("Metal1", x - sign * 1.35, middle - 0.31, outer_bar.center().x, middle + 0.31)
+        route(outer, x - sign * 1.0, middle, "Metal1", way)
     return part
 
 
+def pair(kind, x, y, w, l, left):
+    """Place a device at -x with the left-half nets and its mirror at +x with their partners."""
+    right = [PARTNER.get(net, net) for net in left]
+    return device(kind, -x, y, w, l, *left), device(kind, x, y, w, l, *right)
+
+
 # Run the supply and enable lines on the left
-vss_trunk = vwire("Metal3", VSS_X, -17.0, 21.6, 1.0)
-vdd_trunk = vwire("Metal3", VDD_X, -17.0, 18.3, 1.0)
+vss_trunk = vwire("Metal3", VSS_X, -30.5, CAP_Y + 2.2, 1.0)
+vdd_trunk = vwire("Metal3", VDD_X, -17.0, PMOS_Y - 1.7, 1.0)
 enable_line = vwire("Metal3", ENABLE_X, -16.0, -6.0, 1.0)
 pin("Metal3", vss_trunk, "vss")
 pin("Metal3", vdd_trunk, "vdd")
@@ -83,13 +95,13 @@ halves = {x: mos("nmosHV", x, NMOS_Y, "2u", "4u") for x in (-9.0, -3.0, 3.0, 9.0
 pair_ends = [dummy("nmosHV", x, NMOS_Y, "2u", "4u", 1) for x in (-15.0, 15.0)]
 for x, half in halves.items():
     side = "p" if abs(x) > 5 else "n"
-    up("inp" if side == "p" else "gate_n", x, half["gate"].center().y, "Metal1")
-    up("drain_" + side, half["inner"].center().x, half["inner"].center().y, "Metal2")
+    route("inp" if side == "p" else "gate_n", x, half["gate"].center().y, "Metal1", "up")
+    route("drain_" + side, half["inner"].center().x, half["inner"].center().y, "Metal2", "up")
 outer_left, outer_right = halves[-9.0]["outer"], halves[9.0]["outer"]
 tail_line = box("Metal1", outer_left.left, outer_left.bottom, outer_right.right, outer_left.top)
 
 # Tie the NMOS row to the substrate
-row_tap = tie("ptap1", 13.0, NMOS_Y - 2.4, 74.0)
+row_tap = tie("ptap1", 0.0, NMOS_Y - 2.4, 76.0)
 box("Metal1", VSS_X - 0.5, row_tap.bottom, row_tap.left, row_tap.top)
 stack(VSS_X, row_tap.center().y, "Metal1", "Metal3")
 for end in pair_ends:
@@ -133,93 +145,134 @@ via1(gate_x, strap_y)
 stack(rail_x, strap_y, "Metal2", "Metal3")
 
 
-# Place the rest of the NMOS row
-# The latch pair sits side by side in one orientation, then the buffers, the SR latch and
-# the output driver.
-device("nmosHV", 20.5, NMOS_Y, "2u", "0.6u", "latch_p", "latch_n", "drain_p")    # xlatch_np
-device("nmosHV", 24.5, NMOS_Y, "2u", "0.6u", "latch_n", "latch_p", "drain_n")    # xlatch_nn
-vss_sourced = [
-    device("nmosHV", 28.5, NMOS_Y, "0.5u", "0.6u", "latch_n", "set"),            # xbuffer_sn
-    device("nmosHV", 32.5, NMOS_Y, "0.5u", "0.6u", "latch_p", "clear"),          # xbuffer_cn
-    device("nmosHV", 36.5, NMOS_Y, "0.5u", "0.6u", "set", "q_n"),                # xhold_na
-    device("nmosHV", 39.5, NMOS_Y, "0.5u", "0.6u", "q", "q_n"),                  # xhold_nb
-    device("nmosHV", 42.5, NMOS_Y, "0.5u", "0.6u", "clear", "q"),                # xhold_nc
-    device("nmosHV", 45.5, NMOS_Y, "0.5u", "0.6u", "q_n", "q"),                  # xhold_nd
-    device("nmosHV", 48.5, NMOS_Y, "1u", "0.6u", "q_n", "cmp"),                  # xout_n
-]
+# Place the rest of the NMOS row in mirrored pairs, left half first
+# Outwards from the axis: the latch device, the latch buffer and the SR latch pull-downs.
+pair("nmosHV", 20.5, NMOS_Y, "2u", "0.6u", ["latch_p", "latch_n", "drain_p"])     # xlatch_np, xlatch_nn
+vss_sourced = []
+vss_sourced += pair("nmosHV", 24.5, NMOS_Y, "0.5u", "0.6u", ["latch_n", "set"])   # xbuffer_sn, xbuffer_cn
+vss_sourced += pair("nmosHV", 27.5, NMOS_Y, "0.5u", "0.6u", ["set", "q_n"])       # xhold_na, xhold_nc
+vss_sourced += pair("nmosHV", 30.5, NMOS_Y, "0.5u", "0.6u", ["q", "q_n"])         # xhold_nb, xhold_nd
+
+# Place the output driver beyond the left half
+# It loads q_n alone, so q gets bare stubs of the same drops at the mirrored place.
+OUT_X = -36.0
+driver_n = mos("nmosHV", OUT_X, NMOS_Y, "1u", "0.6u")                             # xout_n
+vss_sourced.append(driver_n)
+route("q_n", OUT_X, driver_n["gate"].center().y, "Metal1", "up")
+route("q", -OUT_X, driver_n["gate"].center().y, "Metal1", "up", terminal=False)
 for part in vss_sourced:
     to_outer(part, row_tap)
 nmos_top = 3.3
-box("ThickGateOx", -18.5, NMOS_Y - 3.0, 50.5, nmos_top)
+box("ThickGateOx", -38.5, NMOS_Y - 3.0, 38.5, nmos_top)
 box("ThickGateOx", TAIL_X - 7.0, tail_tap.bottom - 0.6, TAIL_X + 7.0, NMOS_Y - 2.9)
 
 
-# Place the PMOS row in one n-well on vdd
-well_tap = tie("ntap1", 32.0, PMOS_Y - 2.2, 41.0)
-vdd_sourced = [
-    device("pmosHV", 14.0, PMOS_Y, "1u", "0.5u", "clk", "drain_p"),              # xreset_dp
-    device("pmosHV", 17.0, PMOS_Y, "1u", "0.5u", "clk", "drain_n"),              # xreset_dn
-    device("pmosHV", 20.0, PMOS_Y, "1u", "0.5u", "clk", "latch_p"),              # xreset_lp
-    device("pmosHV", 24.0, PMOS_Y, "1u", "0.5u", "clk", "latch_n"),              # xreset_ln
-    device("pmosHV", 28.0, PMOS_Y, "2u", "0.5u", "latch_p", "latch_n"),          # xlatch_pp
-    device("pmosHV", 31.0, PMOS_Y, "2u", "0.5u", "latch_n", "latch_p"),          # xlatch_pn
-    device("pmosHV", 35.0, PMOS_Y, "1u", "0.5u", "latch_n", "set"),              # xbuffer_sp
-    device("pmosHV", 39.0, PMOS_Y, "1u", "0.5u", "latch_p", "clear"),            # xbuffer_cp
-    device("pmosHV", 42.0, PMOS_Y, "1u", "0.5u", "set", "q_n_mid"),              # xhold_pa
-    device("pmosHV", 48.0, PMOS_Y, "1u", "0.5u", "clear", "q_mid"),              # xhold_pc
-]
-device("pmosHV", 45.0, PMOS_Y, "1u", "0.5u", "q", "q_n", "q_n_mid")              # xhold_pb
-device("pmosHV", 51.0, PMOS_Y, "1u", "0.5u", "q_n", "q", "q_mid")                # xhold_pd
+# Place the PMOS row in one n-well on vdd, in mirrored pairs
+vdd_sourced = []
+vdd_sourced += pair("pmosHV", 3.5, PMOS_Y, "1u", "0.5u", ["clk", "drain_p"])      # xreset_dp, xreset_dn
+vdd_sourced += pair("pmosHV", 6.5, PMOS_Y, "1u", "0.5u", ["clk", "latch_n"])      # xreset_ln, xreset_lp
+vdd_sourced += pair("pmosHV", 9.5, PMOS_Y, "2u", "0.5u", ["latch_p", "latch_n"])  # xlatch_pp, xlatch_pn
+vdd_sourced += pair("pmosHV", 12.5, PMOS_Y, "1u", "0.5u", ["latch_n", "set"])     # xbuffer_sp, xbuffer_cp
+vdd_sourced += pair("pmosHV", 15.5, PMOS_Y, "1u", "0.5u", ["set", "q_n_mid"])     # xhold_pa, xhold_pc
+pair("pmosHV", 18.5, PMOS_Y, "1u", "0.5u", ["q", "q_n", "q_n_mid"])               # xhold_pb, xhold_pd
+well_tap = tie("ntap1", 0.0, PMOS_Y - 2.2, 39.0)
 for part in vdd_sourced:
     to_outer(part, well_tap)
-box("NWell", 10.8, PMOS_Y - 2.82, 53.3, PMOS_Y + 2.62)
+box("NWell", -21.0, PMOS_Y - 2.82, 21.0, PMOS_Y + 2.62)
 
-# Bring vdd from the well tap to the trunk on Metal2, under the capacitors
-stack(12.0, well_tap.center().y, "Metal1", "Metal2")
-box("Metal1", 11.6, well_tap.bottom, well_tap.left, well_tap.top)
-hwire("Metal2", VDD_X, 12.0, well_tap.center().y)
-stack(VDD_X, well_tap.center().y, "Metal2", "Metal3")
+# Bring vdd from the well tap to the trunk on Metal2
+tap_y = well_tap.center().y
+box("Metal1", -20.0, well_tap.bottom, well_tap.left, well_tap.top)
+stack(-19.8, tap_y, "Metal1", "Metal2")
+hwire("Metal2", VDD_X, -19.8, tap_y)
+stack(VDD_X, tap_y, "Metal2", "Metal3")
 
-# Place the output driver in an n-well of its own on vddl
-driver = device("pmosHV", 57.0, PMOS_Y, "2u", "0.5u", "q_n", "cmp")              # xout_p
-driver_tap = tie("ntap1", 57.0, PMOS_Y - 2.2, 2.0)
-to_outer(driver, driver_tap)
+# Place the output driver's PMOS in an n-well of its own on vddl
+# Its drain meets the NMOS drain on one Metal5 line outside the channel.
+driver_p = mos("pmosHV", OUT_X, PMOS_Y, "2u", "0.5u")                             # xout_p
+route("q_n", OUT_X, driver_p["gate"].center().y, "Metal1", "down")
+route("q", -OUT_X, driver_p["gate"].center().y, "Metal1", "down", terminal=False)
+driver_tap = tie("ntap1", OUT_X, PMOS_Y - 2.2, 2.0)
+to_outer(driver_p, driver_tap)
 pin("Metal1", driver_tap, "vddl")
-box("NWell", 55.3, PMOS_Y - 2.82, 58.7, PMOS_Y + 2.62)
-box("ThickGateOx", 10.4, PMOS_Y - 3.1, 59.2, PMOS_Y + 3.6)
+box("NWell", OUT_X - 1.7, PMOS_Y - 2.82, OUT_X + 1.7, PMOS_Y + 2.62)
+box("ThickGateOx", -38.5, PMOS_Y - 3.1, 21.5, PMOS_Y + 3.6)
+cmp_x = OUT_X - 1.0
+for part in (driver_n, driver_p):
+    bar = part["inner"]
+    box("Metal2", cmp_x - 0.25, bar.bottom, bar.right, bar.top)
+    stack(cmp_x, bar.center().y, "Metal2", "Metal5")
+cmp_line = vwire("Metal5", cmp_x, driver_n["inner"].center().y, driver_p["inner"].center().y, 0.7)
+pin("Metal5", cmp_line, "cmp")
 
 
-# Place the drain capacitors side by side in one orientation
-# Top plates leave downwards on a TopMetal1 tab at the same place on each unit.
-CAP_Y = 19.5
-plates = []
-for net, x in (("drain_n", 0.8), ("drain_p", 7.0)):
-    place("cmim", x, CAP_Y, w="4u", l="4u")
-    exit_x = x + 3.2
+# Place the drain capacitors in mirror image above the PMOS row
+# Top plates leave downwards on a TopMetal1 tab at the inner edge of each unit.
+CAP_X = 1.0
+for net, x in (("drain_p", -CAP_X), ("drain_n", CAP_X)):
+    place("cmim", x, CAP_Y, mirror=x < 0, w="4u", l="4u")
+    exit_x = x + side_of(x) * 0.8
     box("TopMetal1", exit_x - 0.9, CAP_Y - 2.9, exit_x + 0.9, CAP_Y + 1.0)
     stack(exit_x, CAP_Y - 2.0, "Metal5", "TopMetal1")
-    down(net, exit_x, CAP_Y - 2.0, "Metal5")
+    route(net, exit_x, CAP_Y - 2.0, "Metal5", "down")
 
-# Place the reference filter left of them, the resistor beside the inn pin
-place("cmim", -22.4, CAP_Y, w="18u", l="18u")
-box("TopMetal1", -6.4, CAP_Y - 2.9, -4.6, CAP_Y + 1.0)
-stack(-5.5, CAP_Y - 2.0, "Metal5", "TopMetal1")
-down("gate_n", -5.5, CAP_Y - 2.0, "Metal5")
-resistor = place("rppd", -2.3, CAP_Y + 1.0, w="1u", l="3.6u", b=0)
-foot, head = sorted(shapes(resistor, "Metal1"), key=lambda one: one.bottom)
-down("gate_n", -1.8, foot.center().y, "Metal1")
-pin("Metal1", head, "inn")
-
-# Join the bottom plates to vss
-box("Metal5", VSS_X - 0.35, CAP_Y + 1.8, 11.0, CAP_Y + 2.6)
+# Join their bottom plates to vss
+box("Metal5", VSS_X - 0.35, CAP_Y + 1.8, CAP_X + 4.6, CAP_Y + 2.6)
 stack(VSS_X, CAP_Y + 2.2, "Metal3", "Metal5")
 
 
-# Run the tracks
+# Place the reference filter under the right half
+# gate_n climbs from it on Metal5, so inp gets a bare climb at the mirrored place.
+FILTER_X, FILTER_Y = 10.0, -28.5
+FILTER_RISE = 22.0
+place("cmim", FILTER_X, FILTER_Y, w="18u", l="18u")
+resistor = place("rppd", 24.0, -8.0, w="1u", l="3.6u", b=0)
+foot, head = sorted(shapes(resistor, "Metal1"), key=lambda one: one.bottom)
+foot_y = foot.center().y
+box("TopMetal1", FILTER_RISE - 0.9, FILTER_Y + 17.0, FILTER_RISE + 0.9, foot_y + 0.9)
+stack(FILTER_RISE, foot_y, "Metal5", "TopMetal1")
+stack(foot.center().x, foot_y, "Metal1", "Metal5")
+hwire("Metal5", FILTER_RISE, foot.center().x, foot_y)
+route("gate_n", FILTER_RISE, foot_y, "Metal5", "rise")
+route("inp", -FILTER_RISE, foot_y, "Metal5", "rise", terminal=False)
+pin("Metal1", head, "inn")
+box("Metal5", VSS_X - 0.35, FILTER_Y + 0.8, FILTER_X + 1.0, FILTER_Y + 1.6)
+stack(VSS_X, FILTER_Y + 1.2, "Metal3", "Metal5")
+
+
+# Run the drops
+# Each drop runs on to the far track of its pair, so both nets of a pair cross the same tracks.
+# Drops are one wire wide between their via pads. At the pads' 0.7 um the parallel drops of the
+# latch devices added about 8 fF to each latch node.
+reach = {}
+spans = {}
+for net, x, y, layer, side, terminal in drops:
+    own = TRACKS[net]
+    partner = TRACKS.get(PARTNER.get(net), own)
+    wire = "Metal3" if side == "up" else "Metal5"
+    end = min(own, partner) if side == "down" else max(own, partner)
+    if terminal and layer != wire:
+        stack(x, y, layer, wire)
+    vwire(wire, x, y, end)
+    if wire == "Metal3":
+        stack(x, own, "Metal3", "Metal4")
+    else:
+        stack(x, own, "Metal4", "Metal5")
+    for one in (net, PARTNER.get(net, net)):
+        reach[one] = max(reach.get(one, 0.0), abs(x))
+    spans.setdefault(net, []).append(x)
+
+# Run the tracks, each pair over the same span or in mirror image
 for net, y in TRACKS.items():
-    xs = ends[net] + list(REACH.get(net, ()))
-    track = hwire("Metal4", min(xs), max(xs), y)
+    if net in HALVES:
+        track = hwire("Metal4", min(spans[net]), max(spans[net]), y)
+    else:
+        track = hwire("Metal4", -reach[net], reach[net], y)
     if net in LABELLED:
         pin("Metal4", track, net)
+span = max(reach.values()) + 1.0
+for y in SHIELDS:
+    hwire("Metal4", VSS_X, span, y)
+    stack(VSS_X, y, "Metal3", "Metal4")
 
 write("build/gds/faglo_comparator.gds")
