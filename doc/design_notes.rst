@@ -1143,3 +1143,85 @@ code 63 ``out`` still drifted 23 uV over the half microsecond before the sleep a
 settled. The drawn DAC and bias load ``vbu`` more than the schematic's estimates did, so a
 new code settles slower. The runs now sleep at 9.45 us, and the drift is 1 uV at tt and
 ss_hot.
+
+Comparator layout symmetry
+--------------------------
+
+The first comparator layout gave every net its own Metal4 track in one channel and set the
+latch, its buffers and the SR latch out in a row right of the input pair, so no net had the
+same neighbours, length or crossings as its partner. In ``benches/blocks/comparator.sp`` the
+extracted block answered 1 for -1 mV and for -0.5 mV at every corner (four wrong strobes of
+ten), while the schematic decided every strobe.
+
+The differential part is now drawn mirror symmetric about one vertical axis. Each device of
+the ``inp`` half (``drain_p``, ``latch_n``, ``set``, ``q_n``, ``q_n_mid``) sits at the
+mirrored place of its partner, and the input pair keeps its common-centroid row p, n, n, p,
+so each of its nets is symmetric in itself. The nets that cross the axis (inputs, drains,
+latch nodes, ``q`` and ``q_n``) lie in pairs on adjacent tracks of the same span between two
+vss shields, and every drop runs on to the far track of its pair, so both nets of a pair
+cross the same tracks. ``set``, ``clear`` and the SR latch's inner nodes stay in their own
+half and share one level with their partner. ``q`` gets bare wire stubs where the output
+driver's gates sit on ``q_n``, and ``inp`` gets one where the reference filter climbs to
+``gate_n``. The drops between via pads were narrowed from 0.7 to 0.4 um, which took about
+8 fF off each latch node. The block measures 5378 um2 (it was 4654 um2). Magic still
+extracts 32 transistors, merged into the schematic's 28.
+
+The extracted capacitances, each the sum of a net's lines in the merged netlist, are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Before, fF
+     - After, fF
+   * - ``drain_p``, ``drain_n``
+     - 14.13, 14.65
+     - 17.88, 18.00
+   * - ``latch_n``, ``latch_p``
+     - 23.33, 24.26
+     - 20.68, 20.70
+   * - ``set``, ``clear``
+     - 14.27, 15.45
+     - 10.37, 10.37
+   * - ``q_n``, ``q``
+     - 24.21, 16.92
+     - 31.88, 29.78
+   * - ``set`` to ``latch_p``, ``clear`` to ``latch_n``
+     - 0.84, 0.38
+     - 0.01, 0.01
+   * - ``clk`` to ``latch_n``, to ``latch_p``
+     - 1.06, 1.18
+     - 0.55, 0.55
+
+The drains still differ by 0.12 fF because the pair's halves on ``drain_p`` and ``drain_n``
+are not mirror images of each other. ``q_n`` keeps the output driver's wiring, and ``gate_n``
+the filter's, inside the 0.49 pF node.
+
+The extracted block now decides all ten strobes of ``comparator.sp`` correctly at every
+corner, ±1 mV and ±0.5 mV included, and the kickback figure fell from 0.09 to 0.20 mV to
+0.02 to 0.06 mV. The lighter latch nodes also shorten the decision (``decision`` bench, where the schematic
+takes 118.8, 129.0, 156.4 and 91.7 ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extraction
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - First layout, ns
+     - 209.2
+     - 221.8
+     - 270.0
+     - 163.5
+   * - Symmetric layout, ns
+     - 194.7
+     - 208.3
+     - 252.8
+     - 152.7
+
+With the new extraction in the channel, ``offset`` ran through the same fresh samples
+(``--seed 5``) as before with no "timestep too small" stop. The residuals were 1.99, 0.99,
+0.98 and 0.75 mV at ff_cold, 4.42 and 1.37 mV at tt, 2.26 and 1.77 mV at ss_cold and 1.92
+and 1.72 mV at ss_hot. Each sample took 40 to 62 s with two runs at once.
