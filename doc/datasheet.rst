@@ -215,8 +215,8 @@ photocurrents keep flowing through the pixels' diodes.
 switch holds that leg at ``vmid``, so that both legs of the gain stage and both column lines move
 alike and the two held follower gates shift by the same amount. A matching transmission gate,
 always on, sits in the reference leg. When ``sleep`` falls the bias comes back first, and a delay cell
-(``faglo_hold``) closes the gate switches 0.4 to 1.0 us later (``make pixel-wake``), once the column lines are
-restored. The photodiode therefore sees no step at wake-up, apart from the charge of the switch,
+(``faglo_hold``) closes the gate switches 0.46 to 1.03 us later (0.46 us at ff_cold, 1.03 us at
+ss_hot, its drawn cell alone in ``signoff/hold.toml``), once the column lines are restored. The photodiode therefore sees no step at wake-up, apart from the charge of the switch,
 which two half-size dummies take back.
 
 ``sleep`` falls at the second rising clock edge after ``pd`` falls. The SAR then waits 10 more
@@ -507,12 +507,67 @@ samples of that commit's clean-clone run. They were not redrawn for the smaller 
 and the feedback switch of this table's run, which move the bandwidth by up to 6 % and the step
 by under 1.5 %.
 
+Layout
+------
+
+Every analog leaf block is drawn from the PDK's PCells by a short script in ``layout/``, checked
+for DRC and LVS by its own sign-off configuration, and simulated in every row of the channel
+as its extraction, with the fingers of each schematic device merged again. The wiring between
+the blocks is still an estimate (20 fF on ``out``, 30 fF on each of ``p`` and ``n``, 20 fF on
+``vbu`` and 10 fF on ``cmp``) until the analog top is drawn as one macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 14 44
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+     - Drawing
+   * - ``faglo_core``
+     - 52.3 x 457.9
+     - 23955
+     - Both pixels mirrored side by side, the ten rppd units in one row with a dummy at each
+       end, common-centroid follower, sink, source and OTA input rows
+   * - ``faglo_dac``
+     - 67.4 x 83.7
+     - 5645
+     - 97 unit stacks in one common-centroid array with dummy rows and ends, the switch
+       slices beside it
+   * - ``faglo_comparator``
+     - 83.0 x 64.8
+     - 5378
+     - Mirror-symmetric about one axis, the input pair common-centroid with dummies, shielded
+       track pairs for every crossing net pair
+   * - ``faglo_bias``
+     - 71.1 x 47.4
+     - 3369
+     - Each mirror in one row with dummies at the ends, the 32-stack DAC reference as one
+       column of the DAC's unit array
+   * - ``faglo_hold``
+     - 44.6 x 19.1
+     - 852
+     - Compact, with a well tie along the 40 um charging device
+   * - ``faglo_level_up``
+     - 19.6 x 14.7
+     - 289
+     - One cell, placed nine times by the analog top
+
+The drawn blocks of the analog top, with the level shifter nine times, cover 41,800 um2,
+about 4.5 % above the 40,000 um2 aimed at for the whole analog top. The area is reported and
+gates nothing.
+
 .. image:: faglo_core_layout.png
 
-The core measures 52.3 x 457.9 um. The ten rppd units lie in one row with a dummy at each end,
-the pixels are mirrored side by side with their sleep switches in two rows above them, and the
-followers, the column current sources and sinks and the OTA input pair are common-centroid
-rows.
+.. image:: faglo_dac_layout.png
+
+.. image:: faglo_comparator_layout.png
+
+.. image:: faglo_bias_layout.png
+
+.. image:: faglo_hold_layout.png
+
+.. image:: faglo_level_up_layout.png
 
 Channel model
 -------------
@@ -568,7 +623,7 @@ supply switches. Every such device keeps its rated minimum length (0.6 um NMOS, 
 but you must treat operation above 3.3 V as outside the rating of the process.
 
 ``ibias`` must be back at its level by the time ``sleep`` falls, that is within one clock cycle
-after ``pd`` falls. The hold cell closes the pixels' gate switches a fixed 0.4 to 1.0 us after
+after ``pd`` falls. The hold cell closes the pixels' gate switches a fixed 0.46 to 1.03 us after
 ``sleep`` falls, and by then the column lines must be restored, which needs the bias.
 
 Asleep, the held follower gates and column lines drift by leakage. At ff, 70 C and 3.6 V the

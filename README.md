@@ -214,7 +214,7 @@ process rates: the level shifters, the comparator, the DAC's switches, the bias'
 and sleep clamps, the hold cell, the feedback transmission gates and the pixels' and columns'
 switches. Every such device keeps its rated minimum length (0.6 um NMOS, 0.5 um PMOS). `ibias`
 must be back within one clock cycle after `pd` falls, because the hold cell closes the pixels'
-gate switches a fixed 0.4 to 1.0 us after `sleep` falls.
+gate switches a fixed 0.46 to 1.03 us after `sleep` falls.
 
 ## Layout of the repository
 
