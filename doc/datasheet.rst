@@ -343,11 +343,11 @@ Figures
 -------
 
 The figures come from ``signoff run`` in the run of ``.ci/run`` on a clean clone of commit
-427c732 on 2026-12-21, at the four corners of the specification. tt is 3.3 V, 1.2 V and 27 C,
+0e24a58 on 2026-12-21, at the four corners of the specification. tt is 3.3 V, 1.2 V and 27 C,
 ss_cold and ss_hot are 3.0 V and 1.08 V at 0 C and 70 C, and ff_cold is 3.6 V and 1.32 V at 0 C.
-The source of each figure is the extracted core (both pixels, both columns and the gain stage,
-drawn and extracted, with the other blocks as schematics), the real-number model, or the SAR's
-own flow.
+The source of each figure is the extracted analog blocks (every leaf block drawn and
+extracted, with the wiring between them estimated), the real-number model, or the SAR's own
+flow.
 
 .. list-table::
    :header-rows: 1
@@ -383,42 +383,42 @@ own flow.
      - extracted, ``step``
    * - Bandwidth at 100 nA, MHz
      - at least 1 MHz
-     - 2.54
-     - 2.40
-     - 2.12
-     - 2.98
+     - 2.58
+     - 2.44
+     - 2.15
+     - 3.04
      - extracted, ``ac``
    * - Output noise, 100 Hz to 10 MHz, mV rms
      - at most 1.5 mV
-     - 1.076
-     - 0.972
-     - 1.095
-     - 1.081
+     - 1.087
+     - 0.981
+     - 1.106
+     - 1.093
      - extracted, ``noise`` (estimate)
    * - Residual offset after trim, largest of 20 samples, mV
      - at most 25 mV
-     - 8.2
-     - 7.2
-     - 6.7
-     - 6.4
+     - 5.8
+     - 7.7
+     - 4.8
+     - 4.3
      - extracted, ``offset``
    * - Untrimmed offset, one sigma of 20 samples, mV
      - reported
-     - 14.7
-     - 14.6
-     - 14.4
-     - 14.9
+     - 16.6
+     - 16.4
+     - 16.3
+     - 17.0
      - extracted, ``offset``
    * - Gain stage phase margin, deg
      - at least 60
-     - 92.7
-     - 98.3
-     - 95.4
-     - 88.5
+     - 89.1
+     - 94.7
+     - 92.1
+     - 84.8
      - extracted, ``loop``
    * - Supply power at 3.3 V, 1.2 V, 27 C, mW
      - at most 0.9 mW
-     - 0.342
+     - 0.346
      -
      -
      -
@@ -426,9 +426,9 @@ own flow.
    * - Model step against the transistors, %
      - at most 10 %
      - 0.25
-     - 0.12
-     - 0.29
-     - 0.22
+     - 0.11
+     - 0.30
+     - 0.23
      - model and extracted, ``model``
    * - Standby current, 570 pA in both pixels, uA
      - at most 1 uA
@@ -442,7 +442,7 @@ own flow.
      - 0.06
      - 0.12
      - 0.03
-     - 0.04
+     - 0.06
      - extracted, ``modes``
    * - Wake-up, clock cycles from the fall of ``pd``
      - at most 20
@@ -453,10 +453,10 @@ own flow.
      - extracted, ``modes``
    * - Trim range, smaller side at codes 0 and 63, mV
      - at least 120 mV
-     - 172.4
-     - 187.2
-     - 186.2
-     - 159.1
+     - 166.3
+     - 180.1
+     - 181.7
+     - 152.1
      - extracted, ``modes``
    * - Calibration after a reset in the second strobe, cycles
      - at most 20

@@ -1225,3 +1225,38 @@ With the new extraction in the channel, ``offset`` ran through the same fresh sa
 (``--seed 5``) as before with no "timestep too small" stop. The residuals were 1.99, 0.99,
 0.98 and 0.75 mV at ff_cold, 4.42 and 1.37 mV at tt, 2.26 and 1.77 mV at ss_cold and 1.92
 and 1.72 mV at ss_hot. Each sample took 40 to 62 s with two runs at once.
+
+Schematic against extracted figures
+-----------------------------------
+
+With every leaf block drawn, the clean-clone run of commit 0e24a58 was compared with
+``signoff sim --schematic`` runs of the same circuit, in which every block is its schematic.
+Each move of more than 1 % was traced by runs that put one block back to its schematic while
+the others stay extracted (tt unless named).
+
+* Bandwidth falls by 4.9 to 6.1 %. With the core as its schematic it is 2.318 MHz at ss_hot
+  against 2.152 MHz with everything extracted, so the core's wiring accounts for it, as in the
+  earlier runs with the core alone drawn. The drawn DAC raises it by about 1.5 % (2.121 MHz
+  with the DAC as its schematic). The noise falls by 1.2 to 1.5 % with the bandwidth.
+* The phase margin falls by 4.2 to 4.6 degrees. With the DAC as its schematic it is 88.4
+  degrees at ff_cold against 85.0 (84.8 in the clean-clone run), and with the core as its
+  schematic 85.8. The drawn DAC's ``n`` carries 52 fF of wiring to its 32 centring stacks
+  spread over the array, and ``p`` 7.6 fF, on top of the 30 fF estimated for each wire to the
+  gain stage.
+* The trim range falls by 2.4 to 4.4 %. With the bias as its schematic it is 171.9 mV against
+  166.3 mV. In an operating point of the bias alone, ``vbp`` is 4.9 mV higher and ``vbu``
+  5.4 mV lower on the extraction: the drawn PMOS mirror has ``XMP1`` as four 2 um fingers
+  beside ``XMP2``'s one, where the schematic has one 8 um device, so the DAC's reference
+  current comes out about 3 % lower.
+* Power rises by 1.1 %. With the comparator as its schematic it is 0.3409 mW against
+  0.3457 mW, and with the DAC or the level shifters as schematics it does not move by more than
+  0.1 %.
+* The wake-up error falls from 0.22 to 0.32 mV on the schematic to 0.03 to 0.12 mV. With the
+  core as its schematic it is 0.285 mV, and with the hold cell as its schematic 0.061 mV, so
+  the drawn pixels and their switches give it.
+* The untrimmed offsets agree sample by sample within 0.32 mV at tt and ss_cold, since each
+  seed draws alike. The worst residual moves by -9.1 % at tt and -4.4 % at ss_cold, because 4
+  of the 20 samples at tt and 2 at ss_cold end the search on the neighbouring code, 5.4 mV
+  away.
+* The model row's error stays between 0.1 and 0.3 %. Its relative moves (up to 32 %) are
+  moves of at most 0.07 points of a per cent.

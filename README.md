@@ -28,92 +28,122 @@ from `vddl` (1.08 to 1.32 V), over 0 to 70 C.
 
 ## Results
 
-The core (both pixels, both column followers and the gain stage) is drawn, and every row of the
-channel configuration simulates its extraction. The other blocks are schematics with estimated
-wire loads. The figures below were printed by `signoff run` in the run of `.ci/run` on a clean
-clone of commit 427c732 on 2026-12-21, at the corners of the specification (tt is 3.3 V,
-1.2 V, 27 C, ss_cold and ss_hot are 3.0 V, 1.08 V at 0 C and 70 C, ff_cold is 3.6 V, 1.32 V,
-0 C). That run ended SIGNOFF PASS for both configurations, with every row met and all six
-planted faults caught, in 25.7 minutes and 137 CPU-minutes on 8 cores, within the 30 minutes
-and 150 CPU-minutes that the run aims at. The SAR runs as Verilated RTL in d_cosim in `channel`, `offset`, `modes` and
-`restart`, and as kit cells at transistor level in `power` and `standby`. The last five rows of
-the channel table are the project's own, outside the locked limits.
+Every analog leaf block is drawn (see Drawn blocks), and every row of the channel
+configuration simulates their merged extractions. The figures below were printed by `signoff
+run` in the run of `.ci/run` on a clean clone of commit 0e24a58 on 2026-12-21, at the corners
+of the specification (tt is 3.3 V, 1.2 V, 27 C, ss_cold and ss_hot are 3.0 V, 1.08 V at 0 C and
+70 C, ff_cold is 3.6 V, 1.32 V, 0 C). That run ended SIGNOFF PASS for all seven
+configurations, with every row met and every planted fault caught, in 23.4 minutes and 121.4
+CPU-minutes (user and system) on 8 cores, within the 30 minutes and 180 CPU-minutes that the
+run aims at. The channel's configuration took 1345 s, and the six block configurations, which
+run beside it, 87 to 159 s each. The SAR runs as Verilated RTL in d_cosim in `channel`,
+`offset`, `modes` and `restart`, and as kit cells at transistor level in `power` and `standby`.
+The last five rows of the channel table are the project's own, outside the locked limits.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
 | Step after self-calibration, 400 to 800 pA | at least 60 mV | 99.4 | 89.6 | 111.1 | 92.2 | `channel` |
 | Calibration, clock cycles after reset | at most 20 | 9 | 9 | 9 | 9 | `channel` |
 | Settled step after a trim search | at least 60 mV | 99.4 | 89.6 | 111.1 | 92.2 | `step` |
-| Bandwidth at 100 nA | at least 1 MHz (2 stretch) | 2.54 | 2.40 | 2.12 | 2.98 | `ac` |
-| Output noise, 100 Hz to 10 MHz (.noise estimate) | at most 1.5 mV (1.2 stretch) | 1.076 | 0.972 | 1.095 | 1.081 | `noise` |
-| Residual offset, largest of 20 samples | at most 25 mV | 8.2 | 7.2 | 6.7 | 6.4 | `offset` |
-| Untrimmed offset, one sigma of 20 samples | reported | 14.7 | 14.6 | 14.4 | 14.9 | `offset` |
-| Gain stage phase margin | at least 60 deg | 92.7 | 98.3 | 95.4 | 88.5 | `loop` |
-| Supply power at 3.3 V, 1.2 V, 27 C | at most 0.9 mW | 0.342 | | | | `power` |
+| Bandwidth at 100 nA | at least 1 MHz (2 stretch) | 2.58 | 2.44 | 2.15 | 3.04 | `ac` |
+| Output noise, 100 Hz to 10 MHz (.noise estimate) | at most 1.5 mV (1.2 stretch) | 1.087 | 0.981 | 1.106 | 1.093 | `noise` |
+| Residual offset, largest of 20 samples | at most 25 mV | 5.8 | 7.7 | 4.8 | 4.3 | `offset` |
+| Untrimmed offset, one sigma of 20 samples | reported | 16.6 | 16.4 | 16.3 | 17.0 | `offset` |
+| Gain stage phase margin | at least 60 deg | 89.1 | 94.7 | 92.1 | 84.8 | `loop` |
+| Supply power at 3.3 V, 1.2 V, 27 C | at most 0.9 mW | 0.346 | | | | `power` |
 | Gain stage phase margin, core configuration | at least 60 deg | 92.7 | 98.3 | 95.4 | 88.5 | `loop` |
-| Model step against the transistors | at most 10 % | 0.25 | 0.12 | 0.29 | 0.22 | `model` |
+| Model step against the transistors | at most 10 % | 0.25 | 0.11 | 0.30 | 0.23 | `model` |
 | SAR testbench failures around the model | 0 | 0 | | | | `sar` |
 | SAR unknown outputs after reset | 0 | 0 | | | | `sar` |
 | SAR routing and antenna violations | 0 | 0 | | | | `sar_flow` |
 | SAR worst slack, slow Liberty corner, 5 % derate | at least 0 ns | 0.295 | | | | `sar_flow` |
 | SAR worst slack, fast Liberty corner, 5 % derate | at least 0 ns | 0.125 | | | | `sar_flow` |
 | Standby current, asleep, 570 pA in both pixels, SAR as kit cells | at most 1 uA | 0.041 | 0.015 | 0.023 | 0.117 | `standby` |
-| Wake-up error when `cal_done` rises, 400 pA from code 0 and 800 pA from code 63 against 570 pA | at most 2.5 mV | 0.06 | 0.12 | 0.03 | 0.04 | `modes` |
+| Wake-up error when `cal_done` rises, 400 pA from code 0 and 800 pA from code 63 against 570 pA | at most 2.5 mV | 0.06 | 0.12 | 0.03 | 0.06 | `modes` |
 | Wake-up, clock cycles from the fall of `pd` to `cal_done` | at most 20 | 12 | 12 | 12 | 12 | `modes` |
-| Trim range, the smaller side at loaded codes 0 and 63 | at least 120 mV | 172.4 | 187.2 | 186.2 | 159.1 | `modes` |
+| Trim range, the smaller side at loaded codes 0 and 63 | at least 120 mV | 166.3 | 180.1 | 181.7 | 152.1 | `modes` |
 | Calibration after a reset in the second strobe, cycles | at most 20 | 9 | 9 | 9 | 9 | `restart` |
 
-Every transistor figure of the table is from the extracted core with the other blocks as
-schematics. `signoff` prints "met on the schematic" for them because the channel configuration
-is of kind `models`, but the `faglo_core` in each run's `cells.spice` is the extraction of the
-GDS. Both stretch rows are met at every corner. The model row compares the real-number model's step, with parameters that the `model`
-bench measures on the same netlist at each corner, with the transistors' settled step. The SAR
-rows do not depend on the analog corner and are printed at tt. `sar` runs the SAR's RTL against
-the model in Icarus, and `sar_flow` places and routes it with the kit's stock OpenROAD flow and
-times it at the slow and fast Liberty corners.
+`signoff` prints "met on the schematic" for the channel's rows because the kit's buffers in
+the benches have no layout, but each run's `cells.spice` holds the merged extraction of every
+drawn block. Both stretch rows are met at every corner. The model row compares the real-number
+model's step, with parameters that the `model` bench measures on the same netlists at each
+corner, with the transistors' settled step. The SAR rows do not depend on the analog corner and
+are printed at tt. `sar` runs the SAR's RTL against the model in Icarus, and `sar_flow` places
+and routes it with the kit's stock OpenROAD flow and times it at the slow and fast Liberty
+corners.
 
-The schematic figures beside the extracted ones, from `signoff sim` with `--schematic` on commit
-8c6b749 (the same circuit) and from the clean-clone run, are these (tt, ss_cold, ss_hot,
-ff_cold):
+The schematic figures beside the extracted ones are from `signoff sim` with `--schematic` on
+commits 0ed780b and b508508 (the same circuit; the comparator's drawing changed after them
+and it is no part of a schematic run), at tt, ss_cold, ss_hot and ff_cold:
 
 | Figure | Schematic | Extracted |
 |---|---|---|
-| Settled step, mV (`step`) | 99.23, 89.47, 111.04, 92.04 | 99.36, 89.64, 111.09, 92.22 |
-| Bandwidth, MHz (`ac`) | 2.741, 2.564, 2.280, 3.235 | 2.539, 2.399, 2.119, 2.980 |
-| Output noise, mV (`noise`) | 1.102, 0.993, 1.122, 1.108 | 1.076, 0.972, 1.095, 1.081 |
-| Phase margin, deg (`loop`) | 93.5, 99.0, 96.3, 89.4 | 92.7, 98.3, 95.4, 88.5 |
+| Settled step, mV (`step`) | 99.23, 89.47, 111.04, 92.04 | 99.37, 89.63, 111.12, 92.21 |
+| Bandwidth, MHz (`ac`) | 2.741, 2.564, 2.280, 3.235 | 2.583, 2.437, 2.153, 3.036 |
+| Output noise, mV (`noise`) | 1.102, 0.993, 1.122, 1.108 | 1.087, 0.981, 1.106, 1.093 |
+| Phase margin, deg (`loop`) | 93.5, 99.0, 96.3, 89.4 | 89.1, 94.7, 92.1, 84.8 |
+| Residual offset, worst of 20, mV (`offset`, tt and ss_cold) | 6.33, 8.07 | 5.76, 7.72 |
+| Untrimmed offset sigma, mV (`offset`, tt and ss_cold) | 16.59, 16.43 | 16.60, 16.43 |
+| Power, mW (`power`, tt) | 0.342 | 0.346 |
+| Trim range, mV (`modes`) | 172.4, 187.2, 186.2, 159.1 | 166.3, 180.1, 181.7, 152.1 |
+| Wake-up error, mV (`modes`) | 0.278, 0.316, 0.216, 0.318 | 0.062, 0.117, 0.028, 0.055 |
+| Standby, uA (`standby`) | 0.041, 0.015, 0.023, 0.117 | 0.041, 0.015, 0.023, 0.117 |
 
-The extraction lowers the bandwidth by 6.4 to 7.9 % and the phase margin by about 1 degree.
-Before the sleep switches were drawn the bandwidth fell by 2 to 3 %, traced to the wiring of the
-photodiode nodes and of the OTA's inner nets. The rest comes from the gate switches and their
-dummies on `pd`, to whose diffusions Magic gives the node's leftover junction area. Magic adds
-each rppd body again as a floating net, but in this layout that net couples only about 0.08 fF
-to its own resistor's ends. The lead capacitors were made smaller (about 195 fF instead of
-220 fF) to recover the bandwidth stretch row at ss_hot, and a transmission gate of about
-1 kohm in each leg (the power-down's feedback switch and its match) raised the step by about
-0.6 %.
+The core's wiring lowers the bandwidth by 5 to 6 %, and the drawn DAC's wiring on `n` costs
+about 3.4 degrees of phase margin. The drawn bias mirror gives the DAC about 3 % less reference
+current, which narrows the trim range, and the drawn comparator adds 1.4 % to the power. Since
+each seed draws alike on both netlists, the untrimmed offsets agree within 0.32 mV sample by
+sample, and the worst residual moves where a search ends on the neighbouring code. The
+design notes give the runs behind each cause.
+
+After each trial edge of the search, `out` comes back within 1 mV of its level before the
+strobe 183, 231, 247 and 136 ns after the edge (tt, ss_cold, ss_hot, ff_cold), against the
+strobe 495 ns after it, with a spike of 51 to 94 mV (`channel`, same run). At the slowest
+crossing of the gain stage's settling, ss_cold at 3.6 V, it settles in 240 ns with an 84 mV
+spike (`signoff sim ... channel --corner ss_cold --at vdd=3.6` on commit eabd100, the same circuit).
 
 Every row is met, and `signoff/pending` is empty. A row that misses stands there with its reason until it is met. The crossed corners (slow and cold at
 3.6 V, fast and hot at 3.0 V, and the passives against the transistors) are run by `make
 crossings` and recorded in `doc/records/crossings.txt`, with the modes and the standby current
 at the fast and hot crossing. It was made on commit 15904ba, at this release's reltol but before the
-step limit at the comparator's decisions was added, and every row passed at every crossing. The DAC transfer over all 64 codes with 20 mismatch samples at tt and ss_cold is run
+step limit at the comparator's decisions was added and with only the core drawn, and every row
+passed at every crossing. With every block drawn it has not been run again. The DAC transfer over all 64 codes with 20 mismatch samples at tt and ss_cold is run
 by `make dac-transfer` and recorded in `doc/records/dac_transfer.txt`, before the DAC's
 break-before-make switches were added.
 
-## Drawn core
+## Drawn blocks
 
 ![Drawn core](doc/faglo_core_layout.png)
 
-The core is drawn by `layout/faglo_core.py` from the PDK's PCells and measures 52.3 x 457.9 um
-(23955 um2, the `faglo_core.area_um2` figure of the same run). The ten rppd units of the gain
-stage lie in one row with a dummy at each end, interleaved so that each leg's R1 sits between
-its R2 units. The pixels sit side by side in
-mirror symmetry, with their gate switches, dummies and drain switches in two rows above them. The pixel followers, column followers, column sinks, column sources and the
-OTA input pair are common-centroid rows with a dummy at each end. The two lead capacitors are
-matched MIM units side by side. `signoff run signoff/core.toml` checks DRC and LVS, extracts
-the core and holds its phase margin to the specification at every corner. Build the GDS with
-`make layout` and the picture with `make layout-png`.
+Every analog leaf block is drawn by its own script in `layout/` from the PDK's PCells, with the
+shared helpers of `layout/draw.py` (shapes, PCell placement, via stacks, pins, the strapped
+transistor and the DAC's unit stack array). `make layout` draws each GDS, extracts it with
+Magic through `signoff extract` (`mk/extract.toml`) and merges the fingers of each schematic
+device again (`scripts/merge_fingers.py`), and `make layout-png` renders the pictures in
+`doc/`. Each block has a configuration of its own in `signoff/` with DRC, LVS, extraction, one
+row on the block alone at every corner and one planted layout fault, and every row of the
+channel configuration simulates all six merged extractions. The wiring between the blocks
+stays estimated in `faglo_analog` (`XWO`, `XWC`, `XCP`, `XCN`, `XC1`) until the analog top is
+drawn as one macro.
+
+| Block | Size (um) | Area (um2) | MOS, Magic / merged | Own row | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|---|---|---|
+| `faglo_core` | 52.3 x 457.9 | 23955 | 112 / 36 | phase margin, deg | at least 60 | 92.68 | 98.29 | 95.42 | 88.54 |
+| `faglo_dac` | 67.4 x 83.7 | 5645 | 636 / 78 | step error of 64 codes, worst of 20 samples, LSB | at most 0.5 | 0.288 | 0.294 | 0.258 | 0.310 |
+| `faglo_comparator` | 83.0 x 64.8 | 5378 | 32 / 28 | decision time at 1 mV, ns | at most 400 | 194.7 | 208.3 | 252.8 | 152.7 |
+| `faglo_bias` | 71.1 x 47.4 | 3369 | 221 / 13 | OTA bias current, uA | 4.5 to 5.5 | 5.317 | 5.258 | 5.234 | 5.412 |
+| `faglo_hold` | 44.6 x 19.1 | 852 | 10 / 10 | hold delay, us | 0.4 to 2.0 | 0.658 | 0.799 | 1.028 | 0.455 |
+| `faglo_level_up` | 19.6 x 14.7 | 289 | 10 / 10 | delay, ns | at most 10 | 2.48 | 3.07 | 3.70 | 1.81 |
+
+The figures are those of the clean-clone run named under Results. The drawn blocks cover
+41,800 um2 with the level shifter placed nine times, about 4.5 % above the 40,000 um2 aimed at
+for the whole analog top; the area is reported and gates nothing. The merged netlists list
+the schematic's devices in its order and under its names, and the schematics give every
+transistor's junctions as the kit would estimate them, so a seed draws the same mismatch on
+the schematic and on the extraction (the kit's model draws it in another branch when the
+junctions are given). One `offset` sample at tt took 124 s on Magic's own netlists of the core,
+the DAC and the level shifter and 41 s on the merged ones.
 
 ## Tools
 
@@ -224,9 +254,9 @@ gate switches a fixed 0.46 to 1.03 us after `sleep` falls.
 | `rtl/` | the SAR and its d_cosim wrapper |
 | `model/` | the real-number channel model, its step testbench and its typical parameters |
 | `flow/` | the SAR's OpenROAD design configuration, SDC and flow hooks |
-| `layout/` | the drawing script of the core and its picture renderer |
+| `layout/` | the drawing script of each block, their shared helpers and the picture renderer |
 | `benches/` | sign-off testbenches and their figure script; `benches/blocks/` holds block testbenches, `benches/model/` the model bench's decks and the model records' testbenches, `benches/sar/` the SAR's testbench |
-| `signoff/` | the channel and drawn-core configurations, their copies of the locked limits and the pending list |
-| `mk/`, `scripts/` | make fragments, the crossed-corner configuration, synthesis, the block runner and record writers |
+| `signoff/` | the channel's configuration and each drawn block's, their copies of the locked limits and the pending list |
+| `mk/`, `scripts/` | make fragments, the crossed-corner and extraction configurations, synthesis, the finger merge, the block runner and record writers |
 | `tests/` | the project's own tests (`tests/run.sh`) and the planted faults (`tests/faults/`) |
 | `doc/` | design review table, design notes and recorded make-target results |
