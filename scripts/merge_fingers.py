@@ -1,33 +1,12 @@
 #!/usr/bin/env python3
-"""Merge the fingers of Magic's extracted netlist into the schematic's devices.
-
-Magic extracts every drawn finger as its own device. Each such device draws its own mismatch
-and costs simulation time, so the project simulates a netlist in which the fingers of one
-schematic device are one device again:
-
-- every transistor of the schematic, taken in the schematic's order and under its flattened
-  name, is the sum of the extracted fingers of the same model and length on the same gate,
-  bulk and pair of drain and source nets, with their widths and junction areas and perimeters
-  added, and as many gate fingers as were drawn;
-- every other schematic device (resistor, capacitor) is the extracted device on its nets;
-- extracted devices that the schematic lacks follow in Magic's order, except dummies: a device
-  whose terminals all lie on one net loads nothing, and a transistor whose drain, gate and
-  source lie on one net conducts nothing and only adds a junction to its bulk. Dropping them
-  keeps the mismatch draws of the blocks netlisted after this one;
-- every line that is not a device (Magic's wiring capacitors, the floating nets of resistor
-  bodies) is kept as Magic wrote it.
-
-Since the kit draws each device's mismatch in netlist order, the merged netlist draws for
-each seed what the schematic draws. The script fails when a schematic device finds no
-extracted device of its model, size and nets, or finds more than one.
-
-Usage: merge_fingers.py SCHEMATIC CELL MAGIC_NETLIST OUTPUT
-"""
+# Finger merge of extracted netlists
 
 import os
 import re
 import sys
 from collections import OrderedDict
+
+USAGE = "usage: merge_fingers.py SCHEMATIC CELL MAGIC_NETLIST OUTPUT"
 
 MOS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -224,6 +203,15 @@ def fits(device, group, nets):
     return bound
 
 
+# Magic extracts every drawn finger as its own device, which draws its own mismatch and costs
+# simulation time. The merged netlist lists the schematic's transistors in its order and under
+# its flattened names, each the sum of the extracted fingers of the same model and length on
+# the same gate, bulk and pair of drain and source nets. Other schematic devices keep their
+# extracted values, and Magic's wiring capacitors and floating resistor-body nets are kept as
+# written. Dummies whose drain, gate and source share one net are dropped, because they conduct
+# nothing and would add mismatch draws after the block. The kit draws each device's mismatch in
+# netlist order, so with junctions given on both sides a seed draws alike in the schematic and
+# in the merged netlist.
 def merge(schematic, magic, ports):
     """Return the merged devices, in the schematic's order, and the drawn devices it lacks."""
     groups = group_fingers(magic)
@@ -291,7 +279,7 @@ def merge(schematic, magic, ports):
 
 def main(argv):
     if len(argv) != 5:
-        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     schematic_path, cell, magic_path, output = argv[1:]
     cell = cell.lower()
