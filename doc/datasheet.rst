@@ -501,11 +501,10 @@ The SAR's figures do not depend on the analog corner:
 
 .. image:: faglo_offset.png
 
-The plots were drawn by ``make plots`` on commit e30ef4d, whose ``channel``, ``ac`` and
-``noise`` runs at tt and transfer sweep simulate the extracted core, and the offsets are the 80
-samples of that commit's clean-clone run. They were not redrawn for the smaller lead capacitors
-and the feedback switch of this table's run, which move the bandwidth by up to 6 % and the step
-by under 1.5 %.
+The plots were drawn by ``make plots`` on commit 4f699d5, whose ``channel``, ``ac`` and ``noise``
+runs at tt and transfer sweep simulate every drawn block's merged extraction. The offsets are
+the 80 samples of the clean-clone run of 0e24a58, the same circuit, read from a copy of its
+``build/signoff/faglo``.
 
 Layout
 ------

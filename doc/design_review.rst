@@ -288,7 +288,9 @@ stood. Each case below was shown with a failing case. No limit was eased.
        SAR includes ``benches/clock.spice``, which selects KLU and holds the step to 3.5 to
        4.7 ns while ``cmp_clk`` is high and to 10 ns while ``search`` is high, through the
        truncation check of capacitors that nothing else sees, outside the channel. Each latch
-       node of the comparator carries 5 fF of estimated wiring instead of 2 fF.
+       node of the comparator carries 5 fF of estimated wiring instead of 2 fF. The drawn
+       comparator carries about 21 fF on each latch node and no estimated load, and every
+       sample of the sign-off run and ten fresh draws ran through on its extraction.
      - ``restart`` bench at every corner (code, cycles and residual after the second
        release); every transient bench at every corner in the sign-off run
    * - W10
@@ -305,7 +307,10 @@ stood. Each case below was shown with a failing case. No limit was eased.
        rounding sink now has a second switch, so that it opens first and closes last. What is
        left, 35 to 52 mV for about 15 ns, is the comparator's precharge, and ``out`` is within
        1 mV 159 to 263 ns after the edge at the corners and 153 to 252 ns at the crossings,
-       against the strobe at 500 ns (clean-clone run of e30ef4d, ``make crossings``).
+       against the strobe at 500 ns (clean-clone run of e30ef4d, ``make crossings``). With
+       every block drawn, the spike is 51 to 94 mV and ``out`` is within 1 mV 136 to 247 ns
+       after the edge at the corners (clean-clone run of 0e24a58) and 240 ns at ss_cold and
+       3.6 V, the slowest crossing of the gain stage.
      - ``channel`` bench at every corner and crossing (``spike_mv``, ``settle_ns``)
    * - B1
      - The rounding sink, on while ``cal_done`` is low, would leave ``out`` half a code step
@@ -327,8 +332,12 @@ stood. Each case below was shown with a failing case. No limit was eased.
      - Magic extracts every finger of the DAC's 129 stacks, which would make an ``offset``
        sample about three times slower.
      - serious
-     - Open. It applies once the analog top is drawn, which comes after the modes.
-     - Not yet covered
+     - Every configuration simulates the project's own extraction of each drawn block,
+       Magic's netlist with the fingers of each schematic device merged again by
+       ``scripts/merge_fingers.py`` (the DAC's 636 transistors become 78). An ``offset`` sample
+       at tt took 124 s on Magic's netlists and 41 s on the merged ones.
+     - ``tests/test_merge_fingers.py``; signoff's match of each merged netlist against the
+       schematic and Magic's capacitance; the CPU time of each bench in the closing note
    * - B4
      - Asleep, the column lines fall through the pixel followers, and at wake-up the restored
        line kicks ``pd`` by about 70 mV through the follower's gate, which only the
@@ -452,3 +461,41 @@ transistor level). Each case below was shown with a failing case. No limit was e
        margin.
      - ``ac`` and ``noise`` benches at every corner (rows bandwidth_stretch, noise_stretch);
        ``signoff/core.toml``
+   * - D1
+     - Once the bias and the comparator were drawn, the faults that patched only their
+       schematics would have moved no figure.
+     - serious
+     - ``bias_reference_width`` and ``comparator_tail_awake`` patch the schematic and the
+       layout script together, and their build line remakes the GDS, Magic's netlist and the
+       merged netlist (``make -B``). They are caught at 2.06 mV of step at ss_cold and
+       1.87 uA of standby at ff_cold, and the bias fault moves the model's step error to
+       71.5 % at tt.
+     - ``faults`` in ``signoff/faglo.toml``
+   * - D2
+     - Dropping every estimated load of a drawn block would have deleted the wires between
+       blocks and the comparator's loads that kept its samples running.
+     - serious
+     - ``XCP``, ``XCN`` and ``XC1`` sit in ``faglo_analog`` beside ``XWO`` and ``XWC``. The
+       comparator was drawn, its loads dropped, and its regeneration ran through on the
+       extraction at every corner and in fresh draws; no capacitor had to be added.
+     - ``offset`` with fresh seeds on the extracted comparator; the sign-off run
+   * - D3
+     - The configurations ran one after another on about 66 % of the cores.
+     - serious
+     - ``.ci/run`` starts every configuration at once and prints each one's log and wall time
+       after all have ended. The clean-clone run of 0e24a58 took 23.4 minutes and
+       121.4 CPU-minutes.
+     - Clean-clone run time and each bench's CPU time
+   * - D4
+     - The channel macro's deck, with the SAR as extracted kit cells, is not written.
+     - moderate
+     - Open. It belongs to the macro, after every leaf block is drawn.
+     - Not yet covered
+   * - D5
+     - The 40,000 um2 aim for the analog top looked out of reach at one contacted gate a DAC
+       device.
+     - moderate
+     - The DAC's and the bias's unit rows share their gate lines (``unit_array`` in
+       ``layout/draw.py``). The drawn blocks, with the level shifter nine times, cover
+       41,800 um2, 4.5 % above the aim, which is reported and gates nothing.
+     - Each block's ``area_um2`` figure in its configuration
