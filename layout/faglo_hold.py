@@ -65,20 +65,19 @@ stack(VDD_X, rail.center().y, "Metal1", "Metal3")
 
 
 # Join each column's gates, and the inverters' drains
-def gates(column):
-    x = gate_x(column)
-    low, high = nmos[column]["gate"].center().y, pmos[column]["gate"].center().y
+def riser(column, part, x, layer):
+    low, high = nmos[column][part].center().y, pmos[column][part].center().y
     for y in (low, high):
-        stack(x, y, "Metal1", "Metal3")
+        stack(x, y, layer, "Metal3")
     return vwire("Metal3", x, low, high)
+
+
+def gates(column):
+    return riser(column, "gate", gate_x(column), "Metal1")
 
 
 def drains(column):
-    x = drain_x(column)
-    low, high = nmos[column]["inner"].center().y, pmos[column]["inner"].center().y
-    for y in (low, high):
-        stack(x, y, "Metal2", "Metal3")
-    return vwire("Metal3", x, low, high)
+    return riser(column, "inner", drain_x(column), "Metal2")
 
 
 for column in (1, 3, 4):
