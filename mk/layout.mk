@@ -5,9 +5,8 @@
 # build/merged/CELL.spice.
 
 DRAWN      := faglo_core faglo_dac faglo_comparator faglo_level_up faglo_bias faglo_hold
-DRAWN_GDS  := $(wildcard $(DRAWN:%=layout/%.py))
-LAYOUT_GDS := $(patsubst layout/%.py,build/gds/%.gds,$(DRAWN_GDS))
-MERGED     := $(patsubst layout/%.py,build/merged/%.spice,$(DRAWN_GDS))
+LAYOUT_GDS := $(DRAWN:%=build/gds/%.gds)
+MERGED     := $(DRAWN:%=build/merged/%.spice)
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: layout layout-png
