@@ -343,7 +343,7 @@ Figures
 -------
 
 The figures come from ``signoff run`` in the run of ``.ci/run`` on a clean clone of commit
-0e24a58 on 2026-12-21, at the four corners of the specification. tt is 3.3 V, 1.2 V and 27 C,
+fd8b5a0 on 2026-12-21, at the four corners of the specification. tt is 3.3 V, 1.2 V and 27 C,
 ss_cold and ss_hot are 3.0 V and 1.08 V at 0 C and 70 C, and ff_cold is 3.6 V and 1.32 V at 0 C.
 The source of each figure is the extracted analog blocks (every leaf block drawn and
 extracted, with the wiring between them estimated), the real-number model, or the SAR's own

@@ -1260,3 +1260,33 @@ the others stay extracted (tt unless named).
   away.
 * The model row's error stays between 0.1 and 0.3 %. Its relative moves (up to 32 %) are
   moves of at most 0.07 points of a per cent.
+
+CPU time with every block drawn
+-------------------------------
+
+The clean-clone run of ``.ci/run`` on commit fd8b5a0 took 20.1 minutes (1206 s) and
+101.4 CPU-minutes on 8 cores, with the seven configurations running at once. The times below
+are each run's wall time from its log, with the machine full, summed over its runs.
+
+==============================================  ====  =======  ============
+Bench                                           Runs  Minutes  Each
+==============================================  ====  =======  ============
+``offset``                                      80    59.0     44 s, at most 63 s
+``channel``                                     4     8.7      131 s
+``power``                                       1     8.7      519 s
+``modes``                                       4     3.4      52 s
+``restart``                                     4     3.1      47 s
+``standby``                                     4     3.1      47 s
+fault ``comparator_tail_awake`` (standby)       4     3.1      47 s, and 108 s to rebuild
+``step``                                        4     2.1      31 s
+fault ``bias_reference_width`` (step)           4     0.9      14 s, and 40 s to rebuild
+``ac``, ``noise``, ``loop``                     4     1.2      4 to 8 s
+SAR faults                                      2     0.5      15 s
+``signoff/core.toml``                           9     2.5      ``loop`` 16 s
+``signoff/dac.toml``                            81    3.7      ``steps`` 2.7 s
+``signoff/comparator.toml``                     5     2.6      ``decision`` 39 s
+``signoff/bias.toml``, ``hold``, ``level_up``   15    2.9      8 to 21 s
+==============================================  ====  =======  ============
+
+The channel's configuration took 1161 s and the block configurations 57 to 120 s. ``power``
+started once the offset samples had all started, and ran alone for its last minutes.

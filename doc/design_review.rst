@@ -483,8 +483,8 @@ transistor level). Each case below was shown with a failing case. No limit was e
      - The configurations ran one after another on about 66 % of the cores.
      - serious
      - ``.ci/run`` starts every configuration at once and prints each one's log and wall time
-       after all have ended. The clean-clone run of 0e24a58 took 23.4 minutes and
-       121.4 CPU-minutes.
+       after all have ended. The clean-clone run of fd8b5a0 took 20.1 minutes and
+       101.4 CPU-minutes.
      - Clean-clone run time and each bench's CPU time
    * - D4
      - The channel macro's deck, with the SAR as extracted kit cells, is not written.

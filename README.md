@@ -30,13 +30,14 @@ from `vddl` (1.08 to 1.32 V), over 0 to 70 C.
 
 Every analog leaf block is drawn (see Drawn blocks), and every row of the channel
 configuration simulates their merged extractions. The figures below were printed by `signoff
-run` in the run of `.ci/run` on a clean clone of commit 0e24a58 on 2026-12-21, at the corners
+run` in the run of `.ci/run` on a clean clone of commit fd8b5a0 on 2026-12-21, at the corners
 of the specification (tt is 3.3 V, 1.2 V, 27 C, ss_cold and ss_hot are 3.0 V, 1.08 V at 0 C and
 70 C, ff_cold is 3.6 V, 1.32 V, 0 C). That run ended SIGNOFF PASS for all seven
-configurations, with every row met and every planted fault caught, in 23.4 minutes and 121.4
+configurations, with every row met and every planted fault caught, in 20.1 minutes and 101.4
 CPU-minutes (user and system) on 8 cores, within the 30 minutes and 180 CPU-minutes that the
-run aims at. The channel's configuration took 1345 s, and the six block configurations, which
-run beside it, 87 to 159 s each. The SAR runs as Verilated RTL in d_cosim in `channel`,
+run aims at. The channel's configuration took 1161 s, and the six block configurations, which
+run beside it, 57 to 120 s each. The clean-clone run of 0e24a58, the same circuit, gave the
+same figures in 23.4 minutes. The SAR runs as Verilated RTL in d_cosim in `channel`,
 `offset`, `modes` and `restart`, and as kit cells at transistor level in `power` and `standby`.
 The last five rows of the channel table are the project's own, outside the locked limits.
 
