@@ -104,12 +104,15 @@ strobe 495 ns after it, with a spike of 51 to 94 mV (`channel`, same run). At th
 crossing of the gain stage's settling, ss_cold at 3.6 V, it settles in 240 ns with an 84 mV
 spike (`signoff sim ... channel --corner ss_cold --at vdd=3.6` on commit eabd100, the same circuit).
 
-Every row is met, and `signoff/pending` is empty. A row that misses stands there with its reason until it is met. The crossed corners (slow and cold at
-3.6 V, fast and hot at 3.0 V, and the passives against the transistors) are run by `make
-crossings` and recorded in `doc/records/crossings.txt`, with the modes and the standby current
-at the fast and hot crossing. It was made on commit 15904ba, at this release's reltol but before the
-step limit at the comparator's decisions was added and with only the core drawn, and every row
-passed at every crossing. With every block drawn it has not been run again. The DAC transfer over all 64 codes with 20 mismatch samples at tt and ss_cold is run
+Every row of the specification is met at its corners. A row that misses stands in
+`signoff/pending` with its reason until it is met. The crossed corners (slow and cold at 3.6 V,
+fast and hot at 3.0 V, and the passives against the transistors) are run by `make crossings`
+and recorded in `doc/records/crossings.txt`, with the modes and the standby current at the fast
+and hot crossing. The record was made on commit fd8b5a0 with every block drawn. Every row
+of the specification passed at every crossing, and only its noise stretch row (1.2 mV, which
+gates nothing) was missed, at the fast and hot crossing with 1.213 mV. It stands in `signoff/pending` as the project's own
+row: the drawn blocks raised the bandwidth there from 2.59 to 2.64 MHz and the noise from
+1.199 mV. The DAC transfer over all 64 codes with 20 mismatch samples at tt and ss_cold is run
 by `make dac-transfer` and recorded in `doc/records/dac_transfer.txt`, before the DAC's
 break-before-make switches were added.
 
