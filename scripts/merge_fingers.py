@@ -239,7 +239,6 @@ def merge(schematic, magic, ports):
             left = [schematic[index]["name"] for index in range(len(schematic)) if index not in chosen]
             raise Error(f"no single match for {', '.join(left[:8])}")
 
-    reverse = {other: net for net, other in nets.items()}
     merged = []
     for index, device in enumerate(schematic):
         group = chosen[index]
