@@ -13,7 +13,7 @@ import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev library
 
 LAYERS = {"Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "Via1": 19,
-          "Metal3": 30, "NWell": 31, "ThickGateOx": 44, "Metal4": 50, "Metal5": 67,
+          "Via2": 29, "Metal3": 30, "NWell": 31, "ThickGateOx": 44, "Metal4": 50, "Metal5": 67,
           "TopMetal1": 126}
 WIRE = 0.4
 
@@ -88,6 +88,15 @@ def pin(name, shape, text):
     top.shapes(layer(name, 25)).insert(db.DText(text, db.DTrans(shape.center().x, shape.center().y)))
 
 
+def footprint(l, ng=1):
+    """Width of a MOS PCell's Activ for a length such as '2u' and ng fingers."""
+    return 0.3 + ng * (float(l[:-1]) + 0.38)
+
+
+def via2(x, y):
+    box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
 def mos(kind, x, y, w, l, ng=1):
     """Place a transistor centred on x with its Activ from y, and strap it.
 
@@ -96,7 +105,7 @@ def mos(kind, x, y, w, l, ng=1):
     on a contacted poly bar above it ("gate").
     """
     # Mirror devices left of the axis
-    width = 0.3 + ng * (float(l[:-1]) + 0.38)
+    width = footprint(l, ng)
     mirror = x < 0
     device = place(kind, x + width / 2 if mirror else x - width / 2, y, mirror, w=w, l=l, ng=ng)
     fingers = shapes(device, "GatPoly")
@@ -228,6 +237,7 @@ def unit_array(x, y, rows, fingers=4, w=0.3, l=10.0, pitch=0.6):
         box("GatPoly", finger, y - 0.9, finger + l, top_row + 1.2)
 
     # Tie every dummy to a rail below and above the array
+    stripes = [x + 0.15 + index * step for index in range(fingers + 1)]
     ends = [left + 0.34, right + 0.34]
     dummy_poly = poly + ends
     rails = []
@@ -236,8 +246,7 @@ def unit_array(x, y, rows, fingers=4, w=0.3, l=10.0, pitch=0.6):
         for finger in dummy_poly:
             box("Cont", finger + l / 2 - 0.08, bar + 0.12, finger + l / 2 + 0.08, bar + 0.28)
             box("GatPoly", finger, min(bar, row), finger + l, max(bar + 0.4, row + w))
-        for index in range(fingers + 1):
-            stripe = x + 0.15 + index * step
+        for stripe in stripes:
             box("Metal1", stripe - 0.08, min(bar, row), stripe + 0.08, max(bar + 0.4, row + w))
         rails.append(box("Metal1", left - 1.6, bar + 0.03, right + side + 1.6, bar + 0.37))
     for end in ends:
@@ -253,7 +262,6 @@ def unit_array(x, y, rows, fingers=4, w=0.3, l=10.0, pitch=0.6):
     box("ThickGateOx", left - 0.27, rails[0].bottom - 0.3, right + side + 0.27, rails[1].top + 0.3)
 
     # Widen every stripe's Metal1 to its minimum area
-    stripes = [x + 0.15 + index * step for index in range(fingers + 1)]
     centres = [y + row * pitch + w / 2 for row in range(rows)]
     for stripe in stripes:
         for centre in centres:
@@ -266,4 +274,4 @@ def strap(x, y, track_x):
     """Join a contact stripe at (x, y) on Metal2 to a Metal3 track at track_x."""
     via1(x, y)
     hwire("Metal2", x, track_x, y, 0.3)
-    top.shapes(layout.layer(29, 0)).insert(db.DBox(track_x - 0.095, y - 0.095, track_x + 0.095, y + 0.095))
+    via2(track_x, y)

@@ -1,7 +1,7 @@
 # FAGLO bias layout
 
-from draw import (box, bus, dummy, mos, pin, stack, start, strap, tie, to_outer, unit_array,
-                  via1, vwire, write)
+from draw import (box, bus, dummy, footprint, mos, pin, stack, start, strap, tie, to_outer,
+                  unit_array, via1, vwire, write)
 
 start("faglo_bias")
 
@@ -33,10 +33,6 @@ PMOS_CLAMPS = [("XCP", "1u", "0.5u", 1),
                ("XCI", "1u", "0.5u", 1)]
 
 
-def span(l, fingers):
-    return 0.3 + fingers * (float(l[:-1]) + 0.38)
-
-
 def row(kind, y, members, clamps):
     """Place one mirror row from x = 0 to the right, in one orientation, with a dummy of its
     widest finger at each end and its clamps beyond the right dummy.
@@ -46,17 +42,17 @@ def row(kind, y, members, clamps):
     """
     tallest = max(float(width[:-1]) / count for _, width, _, count in members)
     w, l, fingers = f"{tallest:g}u", members[0][2], 1
-    left = dummy(kind, -GAP / 2 - span(l, fingers) / 2, y, w, l, fingers)
+    left = dummy(kind, -GAP / 2 - footprint(l, fingers) / 2, y, w, l, fingers)
     devices, cursor = {}, GAP / 2
     for name, width, length, count in members:
         drop = tallest - float(width[:-1]) / count
-        devices[name] = mos(kind, cursor + span(length, count) / 2, y + drop, width, length, count)
-        cursor += span(length, count) + GAP
-    right = dummy(kind, cursor + span(l, fingers) / 2, y, w, l, fingers)
-    cursor += span(l, fingers) + CLAMP_GAP
+        devices[name] = mos(kind, cursor + footprint(length, count) / 2, y + drop, width, length, count)
+        cursor += footprint(length, count) + GAP
+    right = dummy(kind, cursor + footprint(l, fingers) / 2, y, w, l, fingers)
+    cursor += footprint(l, fingers) + CLAMP_GAP
     for name, width, length, count in clamps:
-        devices[name] = mos(kind, cursor + span(length, count) / 2, y, width, length, count)
-        cursor += span(length, count) + CLAMP_GAP
+        devices[name] = mos(kind, cursor + footprint(length, count) / 2, y, width, length, count)
+        cursor += footprint(length, count) + CLAMP_GAP
     return left, devices, right
 
 

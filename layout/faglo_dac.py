@@ -1,7 +1,6 @@
 # FAGLO trim DAC layout
 
-from draw import box, hwire, pin, place, stack, start, strap, tie, unit_array, vwire, write
-import draw
+from draw import box, hwire, pin, place, stack, start, strap, tie, unit_array, via2, vwire, write
 
 start("faglo_dac")
 
@@ -104,7 +103,7 @@ def riser(x, y, net):
     bus_y = SLICE_Y + BUS[net]
     vwire("Metal2", x, y, bus_y, 0.2)
     box("Metal2", x - 0.1, bus_y - 0.145, x + 0.1, bus_y + 0.145)
-    draw.top.shapes(draw.layout.layer(29, 0)).insert(draw.db.DBox(x - 0.095, bus_y - 0.095, x + 0.095, bus_y + 0.095))
+    via2(x, bus_y)
     return net, x
 
 
