@@ -216,7 +216,7 @@ switch holds that leg at ``vmid``, so that both legs of the gain stage and both 
 alike and the two held follower gates shift by the same amount. A matching transmission gate,
 always on, sits in the reference leg. When ``sleep`` falls the bias comes back first, and a delay cell
 (``faglo_hold``) closes the gate switches 0.46 to 1.03 us later (0.46 us at ff_cold, 1.03 us at
-ss_hot, its drawn cell alone in ``signoff/hold.toml``), once the column lines are restored. The photodiode therefore sees no step at wake-up, apart from the charge of the switch,
+ss_hot, its drawn cell alone in ``signoff/hold.toml`` in the clean-clone run of fd8b5a0), once the column lines are restored. The photodiode therefore sees no step at wake-up, apart from the charge of the switch,
 which two half-size dummies take back.
 
 ``sleep`` falls at the second rising clock edge after ``pd`` falls. The SAR then waits 10 more
@@ -552,7 +552,9 @@ the blocks is still an estimate (20 fF on ``out``, 30 fF on each of ``p`` and ``
      - 289
      - One cell, placed nine times by the analog top
 
-The drawn blocks of the analog top, with the level shifter nine times, cover 41,800 um2,
+The sizes and areas are the ``area_um2`` figures of each block's configuration in the
+clean-clone run of fd8b5a0. The drawn blocks of the analog top, with the level shifter nine
+times, cover 41,800 um2,
 about 4.5 % above the 40,000 um2 aimed at for the whole analog top. The area is reported and
 gates nothing.
 
