@@ -162,10 +162,12 @@ Power-up
 
 Hold ``rst_n`` low and ``pd`` high while the supplies ramp and until ``vdd``, ``vddl``, ``ibias``
 and ``vmid`` have settled, with the clock running. Then release ``pd`` and ``rst_n`` in either
-order. Only ``rst_n`` clears the flops that keep a code, so a power-up without it can raise
-``cal_done`` with a code that was never searched. The SAR bench powers up from unknown and from
-random flop states under this rule, with ``pd`` or ``rst_n`` released first or both together,
-and every case ends in a full search or in the loaded code.
+order. With ``rst_n`` released first or within 9 cycles after ``pd``, the search ends and
+``cal_done`` rises 18 cycles after ``pd`` falls. Only ``rst_n`` clears the flops that keep a
+code, so a power-up without it can raise ``cal_done`` with a code that was never searched. The
+SAR bench powers up from unknown and from random flop states under this rule, with ``pd`` or
+``rst_n`` released first or both together, and every case ends in a full search after
+18 cycles or in the loaded code after 12 (``make sar-test`` on 89f0bdb).
 
 The wake-up wait that follows ``pd`` covers the settling of the bias. The DAC's bias line
 ``vbu`` drives the gates of its 129 unit stacks from a 1 uA reference. With the trim held at
@@ -181,9 +183,11 @@ During reset the trim word is 100000 and ``cal_done`` is low. The first two risi
 after ``rst_n`` rises synchronise the release, and the third starts the search. In each of the
 next six cycles the comparator fires while ``clk`` is low, and the following rising edge keeps
 the trial bit when ``out`` is above ``vmid`` and sets the next bit. A half-unit sink on ``n`` is
-on while the SAR's ``search`` output is high, so the search rounds to the nearest code. ``cal_done`` rises 9
-cycles after the release of ``rst_n``, the comparator stops, and the trim word holds until the
-next reset. Asserting ``rst_n`` at any time restarts the sequence.
+on while the SAR's ``search`` output is high, so the search rounds to the nearest code. After the
+sixth decision ``cal_done`` rises, the comparator stops, and the trim word holds until the next
+reset. The search also waits for the wake-up count that follows ``pd`` (Power-down), so
+``cal_done`` rises 9 cycles after ``rst_n`` rises or 18 cycles after ``pd`` falls, whichever is
+later. Asserting ``rst_n`` at any time restarts the sequence.
 
 The calibration trims whatever difference the pixels carry, so you must keep to this contract:
 
@@ -192,7 +196,8 @@ The calibration trims whatever difference the pixels carry, so you must keep to 
 * The slicer ignores ``out`` while ``cal_done`` is low.
 
 A reset during reception with unequal currents trims the signal out. For example, 800 pA
-against 570 pA leaves the output about 37 mV off midscale after the trim.
+against 570 pA leaves the output off midscale by about half the 400 to 800 pA step after the
+trim.
 
 Power-down
 ----------
@@ -220,10 +225,9 @@ ss_hot, its drawn cell alone in ``signoff/hold.toml`` in the clean-clone run of 
 which two half-size dummies take back.
 
 ``sleep`` falls at the second rising clock edge after ``pd`` falls. The SAR then waits 10 more
-clock cycles, the wake-up count, before it raises ``cal_done`` with the kept code or strobes the
-comparator, so ``cal_done`` is back 12 cycles after ``pd`` falls. The rounding sink follows the
-SAR's ``search`` output, which is high only while the comparator is strobed, so it stays off
-through the wait.
+clock cycles, the wake-up count, before it raises ``cal_done`` with the kept code, 12 cycles
+after ``pd`` falls, or starts the search. The rounding sink follows the SAR's ``search`` output,
+which is high only while the comparator is strobed, so it stays off through the wait.
 
 .. list-table:: Power-down and wake-up
    :header-rows: 1
@@ -240,7 +244,7 @@ through the wait.
        back.
    * - 10 cycles after ``sleep`` falls
      - ``cal_done`` rises with the kept code. If no code was kept, the search starts instead
-       and ``cal_done`` rises 7 cycles later.
+       and ``cal_done`` rises 6 cycles later.
    * - ``pd`` shorter than a clock period
      - The same as a longer one: ``sleep`` stays high until the second edge after ``pd`` falls,
        and the whole count follows.
@@ -367,7 +371,7 @@ flow.
      - 111.1
      - 92.2
      - extracted, ``channel``
-   * - Calibration, clock cycles after reset
+   * - Calibration, clock cycles after reset, ``pd`` low throughout
      - at most 20
      - 9
      - 9

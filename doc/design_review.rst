@@ -90,10 +90,11 @@ cases C1 and C2. No limit of the specification was eased for any of them.
      - ``make level-up-check``, recorded in ``doc/records/level_up.txt``
    * - C2
      - A reset during reception with unequal steady photocurrents trims the signal out as
-       offset, so the output sits about 37 mV off midscale afterwards.
+       offset, so the output sits off midscale afterwards by about half the 400 to 800 pA
+       step.
      - moderate
      - The calibration contract requires equal, settled currents in both pixels from before
-       ``rst_n`` rises until ``cal_done`` rises. The README states it; the datasheet will too.
+       ``rst_n`` rises until ``cal_done`` rises. The README and the datasheet state it.
      - No bench can catch a broken contract, so it is a written requirement of use
 
 Review of the landed channel

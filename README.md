@@ -44,7 +44,7 @@ The last five rows of the channel table are the project's own, outside the locke
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
 | Step after self-calibration, 400 to 800 pA | at least 60 mV | 99.4 | 89.6 | 111.1 | 92.2 | `channel` |
-| Calibration, clock cycles after reset | at most 20 | 9 | 9 | 9 | 9 | `channel` |
+| Calibration, clock cycles after reset, `pd` low throughout | at most 20 | 9 | 9 | 9 | 9 | `channel` |
 | Settled step after a trim search | at least 60 mV | 99.4 | 89.6 | 111.1 | 92.2 | `step` |
 | Bandwidth at 100 nA | at least 1 MHz (2 stretch) | 2.58 | 2.44 | 2.15 | 3.04 | `ac` |
 | Output noise, 100 Hz to 10 MHz (.noise estimate) | at most 1.5 mV (1.2 stretch) | 1.087 | 0.981 | 1.106 | 1.093 | `noise` |
@@ -219,13 +219,14 @@ after `rst_n` rises synchronise the release, and the third raises `busy`. The co
 rises at 5.5 us and the first strobe is at 6.0 us. At each rising edge the SAR keeps the trial bit when
 `out` is above `vmid` and sets the next one. A half-unit sink on `n` is on while `search` is
 high, so the search rounds to the nearest code. After the sixth decision `cal_done` rises, the
-comparator clock stops and the trim word holds until the next reset. Calibration takes 9 clock
-cycles from the release of `rst_n`.
+comparator clock stops and the trim word holds until the next reset. The search also waits for
+the wake-up count that follows `pd`, so `cal_done` rises 9 cycles after `rst_n` rises or
+18 cycles after `pd` falls, whichever is later.
 
 Both pixels must carry equal, settled photocurrents from before `rst_n` rises until `cal_done`
 rises. The SAR cannot tell a signal from an offset, so a reset during reception with unequal
-currents trims the signal out: 800 pA against 570 pA leaves the output about 37 mV off
-midscale afterwards. The slicer must ignore `out` while `cal_done` is low.
+currents trims the signal out: 800 pA against 570 pA leaves the output off midscale by about
+half the 400 to 800 pA step afterwards. The slicer must ignore `out` while `cal_done` is low.
 
 ## Power-down and trim load
 
