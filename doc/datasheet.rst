@@ -162,12 +162,12 @@ Power-up
 
 Hold ``rst_n`` low and ``pd`` high while the supplies ramp and until ``vdd``, ``vddl``, ``ibias``
 and ``vmid`` have settled, with the clock running. Then release ``pd`` and ``rst_n`` in either
-order. With ``rst_n`` released first or within 9 cycles after ``pd``, the search ends and
-``cal_done`` rises 18 cycles after ``pd`` falls. Only ``rst_n`` clears the flops that keep a
-code, so a power-up without it can raise ``cal_done`` with a code that was never searched. The
-SAR bench powers up from unknown and from random flop states under this rule, with ``pd`` or
-``rst_n`` released first or both together, and every case ends in a full search after
-18 cycles or in the loaded code after 12 (``make sar-test`` on 89f0bdb).
+order. Only ``rst_n`` clears the flops that keep a code, so a power-up without it can raise
+``cal_done`` with a code that was never searched. The SAR bench powers up from unknown and from
+random flop states under this rule, with ``pd`` or ``rst_n`` released first or both together.
+Every case ends in a full search with ``cal_done`` 18 cycles after ``pd`` falls, as the
+Calibration section gives, or in the loaded code after 12 cycles (``make sar-test`` on
+89f0bdb).
 
 The wake-up wait that follows ``pd`` covers the settling of the bias. The DAC's bias line
 ``vbu`` drives the gates of its 129 unit stacks from a 1 uA reference. With the trim held at
