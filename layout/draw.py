@@ -199,15 +199,20 @@ def short(device):
 
 # Unit stack arrays
 
-def unit_array(x, y, rows, fingers=4, w=0.3, l=10.0, pitch=0.6):
+def unit_array(x, y, bands, fingers=4, w=0.3, l=10.0, pitch=0.6):
     """Draw a column of unit stacks from (x, y), one kit nmosHV of `fingers` series
-    fingers of w/l a row, with dummies on every side and substrate ties at both ends.
+    fingers of w/l a row, in bands of rows (a list of row counts, bottom first), with
+    dummies on every side of each band and substrate ties along every band and at its ends.
 
     Each unit's diffusion stripes are left unconnected, so every unit is a chain
     of series devices; the caller straps them. Every active finger column runs on
-    through all rows to a contacted poly bar above and below ("gates"). A dummy
-    row lies beyond each bar and a single-finger dummy at each end of every row,
-    all with gate, stripes and bulk on two Metal1 rails ("rails") joined to the ties.
+    through all rows of its band to a contacted poly bar above and below ("gates"). A
+    dummy row lies beyond each bar and a single-finger dummy at each end of every row,
+    all with gate, stripes and bulk on two Metal1 rails a band ("rails") joined to the
+    ties. A tie runs the width of the array below the first band, above the last and
+    between bands, so that the N+ Activ of a band of up to 33 rows lies within 13 um
+    of a tie: the 42 um rows are too long for the end ties alone to keep the latch-up
+    rule's 20 um. "rows" lists the row centres of all bands in order.
     """
     step = l + 0.38
     width = 0.3 + fingers * step
@@ -215,57 +220,73 @@ def unit_array(x, y, rows, fingers=4, w=0.3, l=10.0, pitch=0.6):
     single = {"w": f"{w:g}u", "l": f"{l:g}u", "ng": 1}
     side = 0.3 + step
     left, right = x - 0.5 - side, x + width + 0.5
-    top_row = y + (rows - 1) * pitch
-    low_dummy, high_dummy = y - 1.66, top_row + 1.66
-
-    # Place the units, the dummy rows and the end dummies
-    levels = [low_dummy] + [y + row * pitch for row in range(rows)] + [high_dummy]
-    for level in levels:
-        place("nmosHV", x, level, **size)
-        place("nmosHV", left, level, **single)
-        place("nmosHV", right, level, **single)
-
-    # Run the active fingers to a gate bar above and below
     poly = [x + 0.34 + index * step for index in range(fingers)]
-    gates = []
-    for bar in (y - 0.9, top_row + 0.8):
-        box("GatPoly", poly[0], bar, poly[-1] + l, bar + 0.4)
-        for finger in poly:
-            box("Cont", finger + l / 2 - 0.08, bar + 0.12, finger + l / 2 + 0.08, bar + 0.28)
-        gates.append(box("Metal1", poly[0], bar + 0.03, poly[-1] + l, bar + 0.37))
-    for finger in poly:
-        box("GatPoly", finger, y - 0.9, finger + l, top_row + 1.2)
-
-    # Tie every dummy to a rail below and above the array
     stripes = [x + 0.15 + index * step for index in range(fingers + 1)]
     ends = [left + 0.34, right + 0.34]
     dummy_poly = poly + ends
-    rails = []
-    for bar, row in ((low_dummy - 0.74, low_dummy), (high_dummy + 0.64, high_dummy)):
-        box("GatPoly", ends[0], bar, ends[1] + l, bar + 0.4)
-        for finger in dummy_poly:
-            box("Cont", finger + l / 2 - 0.08, bar + 0.12, finger + l / 2 + 0.08, bar + 0.28)
-            box("GatPoly", finger, min(bar, row), finger + l, max(bar + 0.4, row + w))
+    centres, gates, rails, ties = [], [], [], []
+
+    def tie_across(bottom):
+        """Draw a substrate tie the width of the dummy ends, from bottom up."""
+        tap = place("ptap1", left, bottom, w=f"{right + side - left:.2f}u", l="0.5u")
+        ties.append(shapes(tap, "Metal1")[0])
+
+    tie_across(y - 3.2)
+    for rows in bands:
+        top_row = y + (rows - 1) * pitch
+        low_dummy, high_dummy = y - 1.66, top_row + 1.66
+
+        # Place the units, the dummy rows and the end dummies
+        levels = [low_dummy] + [y + row * pitch for row in range(rows)] + [high_dummy]
+        for level in levels:
+            place("nmosHV", x, level, **size)
+            place("nmosHV", left, level, **single)
+            place("nmosHV", right, level, **single)
+
+        # Run the active fingers to a gate bar above and below
+        for bar in (y - 0.9, top_row + 0.8):
+            box("GatPoly", poly[0], bar, poly[-1] + l, bar + 0.4)
+            for finger in poly:
+                box("Cont", finger + l / 2 - 0.08, bar + 0.12, finger + l / 2 + 0.08, bar + 0.28)
+            gates.append(box("Metal1", poly[0], bar + 0.03, poly[-1] + l, bar + 0.37))
+        for finger in poly:
+            box("GatPoly", finger, y - 0.9, finger + l, top_row + 1.2)
+
+        # Tie every dummy to a rail below and above the band
+        low, high = len(rails), len(rails) + 1
+        for bar, row in ((low_dummy - 0.74, low_dummy), (high_dummy + 0.64, high_dummy)):
+            box("GatPoly", ends[0], bar, ends[1] + l, bar + 0.4)
+            for finger in dummy_poly:
+                box("Cont", finger + l / 2 - 0.08, bar + 0.12, finger + l / 2 + 0.08, bar + 0.28)
+                box("GatPoly", finger, min(bar, row), finger + l, max(bar + 0.4, row + w))
+            for stripe in stripes:
+                box("Metal1", stripe - 0.08, min(bar, row), stripe + 0.08, max(bar + 0.4, row + w))
+            rails.append(box("Metal1", left - 1.6, bar + 0.03, right + side + 1.6, bar + 0.37))
+        for end in ends:
+            box("GatPoly", end, low_dummy, end + l, high_dummy + w)
+            for stripe in (end - 0.19, end + l + 0.19):
+                box("Metal1", stripe - 0.08, rails[low].bottom, stripe + 0.08, rails[high].top)
+
+        # Tie the substrate at both ends of the band
+        for tie_x in (left - 1.6, right + side + 0.6):
+            tap = place("ptap1", tie_x, rails[low].bottom, w="1u",
+                        l=f"{rails[high].top - rails[low].bottom:.2f}u")
+            for one in shapes(tap, "Metal1"):
+                box("Metal1", one.left, rails[low].bottom, one.right, rails[high].top)
+
+        # Tie the substrate above the band, and join both ties beside it to its rails
+        tie_across(top_row + 3.0)
+        for tie, rail in ((ties[-2], rails[low]), (ties[-1], rails[high])):
+            box("Metal1", tie.left, min(tie.bottom, rail.bottom), tie.right, max(tie.top, rail.top))
+
+        # Widen every stripe's Metal1 to its minimum area
+        band = [y + row * pitch + w / 2 for row in range(rows)]
         for stripe in stripes:
-            box("Metal1", stripe - 0.08, min(bar, row), stripe + 0.08, max(bar + 0.4, row + w))
-        rails.append(box("Metal1", left - 1.6, bar + 0.03, right + side + 1.6, bar + 0.37))
-    for end in ends:
-        box("GatPoly", end, low_dummy, end + l, high_dummy + w)
-        for stripe in (end - 0.19, end + l + 0.19):
-            box("Metal1", stripe - 0.08, rails[0].bottom, stripe + 0.08, rails[1].top)
-
-    # Tie the substrate at both ends
-    for tie_x in (left - 1.6, right + side + 0.6):
-        tap = place("ptap1", tie_x, rails[0].bottom, w="1u", l=f"{rails[1].top - rails[0].bottom:.2f}u")
-        for one in shapes(tap, "Metal1"):
-            box("Metal1", one.left, rails[0].bottom, one.right, rails[1].top)
-    box("ThickGateOx", left - 0.27, rails[0].bottom - 0.3, right + side + 0.27, rails[1].top + 0.3)
-
-    # Widen every stripe's Metal1 to its minimum area
-    centres = [y + row * pitch + w / 2 for row in range(rows)]
-    for stripe in stripes:
-        for centre in centres:
-            box("Metal1", stripe - 0.15, centre - 0.16, stripe + 0.15, centre + 0.16)
+            for centre in band:
+                box("Metal1", stripe - 0.15, centre - 0.16, stripe + 0.15, centre + 0.16)
+        centres += band
+        y = top_row + 6.2
+    box("ThickGateOx", left - 0.27, ties[0].bottom - 0.47, right + side + 0.27, ties[-1].top + 0.47)
     return {"stripes": stripes, "rows": centres, "fingers": [(one, one + l) for one in poly],
             "gates": gates, "rails": rails}
 

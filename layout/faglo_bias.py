@@ -135,7 +135,7 @@ bus(BUS_Y + 3.6, [at(nmos["XSW"], "gate", sleepb_n_x, "Metal1"),
 # Each stripe column is strapped across all rows on a Metal3 track over the finger to its right
 # (over the last finger for vss), so each level is one device of 32 fingers as in the schematic.
 ARRAY_X, ARRAY_Y = 4.0, 25.0
-array = unit_array(ARRAY_X, ARRAY_Y, 32)
+array = unit_array(ARRAY_X, ARRAY_Y, [32])
 stripes, rows = array["stripes"], array["rows"]
 bottom_gate, top_gate = array["gates"]
 low_rail, high_rail = array["rails"]

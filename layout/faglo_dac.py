@@ -27,7 +27,11 @@ NETS = {"b5": ("d5", "b5", "vss"), "b4": ("d4", "b4", "vss"), "b3": ("d3", "b3",
 
 
 # Place the unit array
-array = unit_array(0.0, 0.0, ROWS)
+# Substrate ties across the array split it into three bands, of 32, 33 and 32 rows, symmetric
+# about the centre row, so that every group's pairs keep their common centroid.
+BANDS = [32, 33, 32]
+assert sum(BANDS) == ROWS and BANDS == BANDS[::-1]
+array = unit_array(0.0, 0.0, BANDS)
 stripes, rows = array["stripes"], array["rows"]
 first, second, _, fourth = array["fingers"]
 
@@ -59,16 +63,16 @@ for row, group in groups.items():
         low, high = reach.get(net, (rows[row], rows[row]))
         reach[net] = (min(low, rows[row]), max(high, rows[row]))
 
-# Join vbu on a Metal3 line over the third finger, between the gate bars
-bottom_gate, top_gate = array["gates"]
+# Join vbu on a Metal3 line over the third finger, across the gate bars of every band
+gates = array["gates"]
 VBU_X = 26.1
-vwire("Metal3", VBU_X, bottom_gate.center().y, top_gate.center().y, 0.3)
-for bar in (bottom_gate, top_gate):
+vwire("Metal3", VBU_X, gates[0].center().y, gates[-1].center().y, 0.3)
+for bar in gates:
     stack(VBU_X, bar.center().y, "Metal1", "Metal3")
-pin("Metal1", bottom_gate, "vbu")
+pin("Metal1", gates[0], "vbu")
 
-# Take vss from the array's rail
-low_rail, _ = array["rails"]
+# Take vss from the array's lowest rail
+low_rail = array["rails"][0]
 stack(track["vss"], low_rail.center().y, "Metal1", "Metal3")
 reach["vss"] = (low_rail.center().y, reach["vss"][1])
 pin("Metal1", low_rail, "vss")
