@@ -296,8 +296,8 @@ read only at that release.
    * - ``trim_load`` changes during a search
      - No effect.
 
-With equal photocurrents the output lies 164 to 191 mV above midscale at loaded code 0 and 159
-to 186 mV below it at code 63 over the four corners (``modes`` bench, same run). The smaller side is the trim range in the
+With equal photocurrents the output lies 158 to 189 mV above midscale at loaded code 0 and 152
+to 182 mV below it at code 63 over the four corners (``modes`` bench, same run). The smaller side is the trim range in the
 table of figures.
 
 Transfer
@@ -347,7 +347,7 @@ Figures
 -------
 
 The figures come from ``signoff run`` in the run of ``.ci/run`` on a clean clone of commit
-fd8b5a0 on 2026-12-21, at the four corners of the specification. tt is 3.3 V, 1.2 V and 27 C,
+a8e85d2 on 2026-12-24, at the four corners of the specification. tt is 3.3 V, 1.2 V and 27 C,
 ss_cold and ss_hot are 3.0 V and 1.08 V at 0 C and 70 C, and ff_cold is 3.6 V and 1.32 V at 0 C.
 The source of each figure is the extracted analog blocks (every leaf block drawn and
 extracted, with the wiring between them estimated), the real-number model, or the SAR's own
@@ -410,14 +410,14 @@ flow.
      - reported
      - 16.6
      - 16.4
-     - 16.3
+     - 16.2
      - 17.0
      - extracted, ``offset``
    * - Gain stage phase margin, deg
      - at least 60
      - 89.1
      - 94.7
-     - 92.1
+     - 92.0
      - 84.8
      - extracted, ``loop``
    * - Supply power at 3.3 V, 1.2 V, 27 C, mW
@@ -458,7 +458,7 @@ flow.
    * - Trim range, smaller side at codes 0 and 63, mV
      - at least 120 mV
      - 166.3
-     - 180.1
+     - 180.0
      - 181.7
      - 152.1
      - extracted, ``modes``
@@ -508,7 +508,8 @@ The SAR's figures do not depend on the analog corner:
 The plots were drawn by ``make plots`` on commit 4f699d5, whose ``channel``, ``ac`` and ``noise``
 runs at tt and transfer sweep simulate every drawn block's merged extraction. The offsets are
 the 80 samples of the clean-clone run of 0e24a58, the same circuit, read from a copy of its
-``build/signoff/faglo``.
+``build/signoff/faglo``. Both commits predate the substrate ties across the DAC's and the bias's
+unit arrays.
 
 Layout
 ------
@@ -533,18 +534,19 @@ the blocks is still an estimate (20 fF on ``out``, 30 fF on each of ``p`` and ``
      - Both pixels mirrored side by side, the ten rppd units in one row with a dummy at each
        end, common-centroid follower, sink, source and OTA input rows
    * - ``faglo_dac``
-     - 67.4 x 83.7
-     - 5645
-     - 97 unit stacks in one common-centroid array with dummy rows and ends, the switch
-       slices beside it
+     - 67.4 x 95.8
+     - 6459
+     - 97 unit stacks in one common-centroid array of three bands, 32, 33 and 32 rows, with
+       dummy rows and ends and a substrate tie across the array below, between and above the
+       bands, the switch slices beside it
    * - ``faglo_comparator``
      - 83.0 x 64.8
      - 5378
      - Mirror-symmetric about one axis, the input pair common-centroid with dummies, shielded
        track pairs for every crossing net pair
    * - ``faglo_bias``
-     - 71.1 x 47.4
-     - 3369
+     - 71.1 x 48.1
+     - 3418
      - Each mirror in one row with dummies at the ends, the 32-stack DAC reference as one
        column of the DAC's unit array
    * - ``faglo_hold``
@@ -557,9 +559,9 @@ the blocks is still an estimate (20 fF on ``out``, 30 fF on each of ``p`` and ``
      - One cell, placed nine times by the analog top
 
 The sizes and areas are the ``area_um2`` figures of each block's configuration in the
-clean-clone run of fd8b5a0. The drawn blocks of the analog top, with the level shifter nine
-times, cover 41,800 um2,
-about 4.5 % above the 40,000 um2 aimed at for the whole analog top. The area is reported and
+clean-clone run of a8e85d2. The drawn blocks of the analog top, with the level shifter nine
+times, cover 42,700 um2,
+about 6.7 % above the 40,000 um2 aimed at for the whole analog top. The area is reported and
 gates nothing.
 
 .. image:: faglo_core_layout.png

@@ -994,7 +994,7 @@ sits, and the extraction gives 5.32, 5.26, 5.23 and 5.41 uA against 5.30, 5.25, 
 The unit reference was first drawn as sixteen rows of eight 0.3/10 um fingers, four rows a
 level, and took 7013 um2 for the block. It is now one column of the shared unit array
 (``unit_array`` in ``layout/draw.py``), whose 32 rows share their gate fingers, and the block
-measures 3369 um2 with the same ``ib``.
+measures 3418 um2 with the ties of Substrate ties across the unit array, with the same ``ib``.
 
 Pixel hold layout
 -----------------
@@ -1018,7 +1018,7 @@ Trim DAC layout
 ``layout/faglo_dac.py`` draws the 97 unit stacks as one column of the shared unit array, one
 row a unit, with the LSB in the centre row and every other group in pairs of rows mirrored
 about it. The switch slices sit in one row under the array, and each drain reaches its slice
-through its own row of a Metal4 channel. The block measures 5645 um2. Magic extracts 636
+through its own row of a Metal4 channel. The block measures 6459 um2. Magic extracts 660
 transistors, which ``scripts/merge_fingers.py`` merges into the schematic's 78.
 
 The kit's ``nmosHV`` PCell takes ``w`` as the width of all its fingers together. A unit drawn
@@ -1031,9 +1031,21 @@ unit stripe. A stripe is 0.16 x 0.3 um, and the Via1 pad that straps it adds too
 errors, because an ``ntap1`` inside thick oxide needs 0.62 um of NWell around it. The slices'
 well and oxide were widened to match.
 
-The kit deck's LU.b passes, because it flags only an Activ shape with no part within 20 um of
-a tie, and each unit row reaches the ties at both ends of the array. The middle of a unit row
-lies about 33 um from the nearest tie.
+Substrate ties across the unit array
+------------------------------------
+
+The first unit array tied the substrate only at its two ends, so the middle of each 42 um unit
+row lay about 33 um from a tie, where the latch-up rule LU.b allows 20 um for every part of N+
+Activ: a check of every part of N+ Activ outside NWell on the GDS of commit 919abb9 found 99
+parts in the DAC and 34 in the bias's reference beyond it. The kit's deck passed both blocks,
+because it flags only an Activ shape with no part within 20 um of a tie.
+``unit_array`` now draws its rows in bands, with a tie across the array below, above and
+between the bands. The DAC's 97 rows are three bands of 32, 33 and 32, symmetric about the
+centre row, so that each group's mirrored pairs keep their common centroid, and ``vbu``
+contacts the gate bars of all three. The same check on the GDS of commit a8e85d2 puts every
+part of N+ Activ in both blocks within 12.5 um of a tie; it is a KLayout region script run
+outside the project, and no check of the project or of the sign-off guards this distance. The
+ties and the two gaps made the DAC 12 um taller.
 
 Comparator layout
 -----------------

@@ -309,9 +309,10 @@ stood. Each case below was shown with a failing case. No limit was eased.
        left, 35 to 52 mV for about 15 ns, is the comparator's precharge, and ``out`` is within
        1 mV 159 to 263 ns after the edge at the corners and 153 to 252 ns at the crossings,
        against the strobe at 500 ns (clean-clone run of e30ef4d, ``make crossings``). With
-       every block drawn, the spike is 51 to 94 mV and ``out`` is within 1 mV 136 to 247 ns
-       after the edge at the corners (clean-clone run of 0e24a58) and 240 ns at ss_cold and
-       3.6 V, the slowest crossing of the gain stage.
+       every block drawn, the spike is 53 to 97 mV and ``out`` is within 1 mV 135 to 247 ns
+       after the edge at the corners (clean-clone run of a8e85d2), and it was within 1 mV
+       240 ns after the edge at ss_cold and 3.6 V, the slowest crossing of the gain stage
+       (commit eabd100, before the substrate ties across the DAC's unit array).
      - ``channel`` bench at every corner and crossing (``spike_mv``, ``settle_ns``)
    * - B1
      - The rounding sink, on while ``cal_done`` is low, would leave ``out`` half a code step
@@ -335,7 +336,7 @@ stood. Each case below was shown with a failing case. No limit was eased.
      - serious
      - Every configuration simulates the project's own extraction of each drawn block,
        Magic's netlist with the fingers of each schematic device merged again by
-       ``scripts/merge_fingers.py`` (the DAC's 636 transistors become 78). An ``offset`` sample
+       ``scripts/merge_fingers.py`` (the DAC's 660 transistors become 78). An ``offset`` sample
        at tt took 124 s on Magic's netlists and 41 s on the merged ones.
      - ``tests/test_merge_fingers.py``; signoff's match of each merged netlist against the
        schematic and Magic's capacitance; the CPU time of each bench in the closing note
@@ -484,8 +485,8 @@ transistor level). Each case below was shown with a failing case. No limit was e
      - The configurations ran one after another on about 66 % of the cores.
      - serious
      - ``.ci/run`` starts every configuration at once and prints each one's log and wall time
-       after all have ended. The clean-clone run of fd8b5a0 took 20.1 minutes and
-       101.4 CPU-minutes.
+       after all have ended. The clean-clone run of a8e85d2 took 11.5 minutes and
+       56.4 CPU-minutes.
      - Clean-clone run time and each bench's CPU time
    * - D4
      - The channel macro's deck, with the SAR as extracted kit cells, is not written.
@@ -498,5 +499,5 @@ transistor level). Each case below was shown with a failing case. No limit was e
      - moderate
      - The DAC's and the bias's unit rows share their gate lines (``unit_array`` in
        ``layout/draw.py``). The drawn blocks, with the level shifter nine times, cover
-       41,800 um2, 4.5 % above the aim, which is reported and gates nothing.
+       42,700 um2, 6.7 % above the aim, which is reported and gates nothing.
      - Each block's ``area_um2`` figure in its configuration

@@ -30,14 +30,13 @@ from `vddl` (1.08 to 1.32 V), over 0 to 70 C.
 
 Every analog leaf block is drawn (see Drawn blocks), and every row of the channel
 configuration simulates their merged extractions. The figures below were printed by `signoff
-run` in the run of `.ci/run` on a clean clone of commit fd8b5a0 on 2026-12-21, at the corners
+run` in the run of `.ci/run` on a clean clone of commit a8e85d2 on 2026-12-24, at the corners
 of the specification (tt is 3.3 V, 1.2 V, 27 C, ss_cold and ss_hot are 3.0 V, 1.08 V at 0 C and
 70 C, ff_cold is 3.6 V, 1.32 V, 0 C). That run ended SIGNOFF PASS for all seven
-configurations, with every row met and every planted fault caught, in 20.1 minutes and 101.4
-CPU-minutes (user and system) on 8 cores, within the 30 minutes and 180 CPU-minutes that the
-run aims at. The channel's configuration took 1161 s, and the six block configurations, which
-run beside it, 57 to 120 s each. The clean-clone run of 0e24a58, the same circuit, gave the
-same figures in 23.4 minutes. The SAR runs as Verilated RTL in d_cosim in `channel`,
+configurations, with every row met and every planted fault caught, in 11.5 minutes and 56.4
+CPU-minutes (user and system) on 8 cores, within the 30 minutes and 150 CPU-minutes that the
+run aims at. The channel's configuration took 660 s, and the six block configurations, which
+run beside it, 33 to 75 s each. The SAR runs as Verilated RTL in d_cosim in `channel`,
 `offset`, `modes` and `restart`, and as kit cells at transistor level in `power` and `standby`.
 The last five rows of the channel table are the project's own, outside the locked limits.
 
@@ -49,8 +48,8 @@ The last five rows of the channel table are the project's own, outside the locke
 | Bandwidth at 100 nA | at least 1 MHz (2 stretch) | 2.58 | 2.44 | 2.15 | 3.04 | `ac` |
 | Output noise, 100 Hz to 10 MHz (.noise estimate) | at most 1.5 mV (1.2 stretch) | 1.087 | 0.981 | 1.106 | 1.093 | `noise` |
 | Residual offset, largest of 20 samples | at most 25 mV | 5.8 | 7.7 | 4.8 | 4.3 | `offset` |
-| Untrimmed offset, one sigma of 20 samples | reported | 16.6 | 16.4 | 16.3 | 17.0 | `offset` |
-| Gain stage phase margin | at least 60 deg | 89.1 | 94.7 | 92.1 | 84.8 | `loop` |
+| Untrimmed offset, one sigma of 20 samples | reported | 16.6 | 16.4 | 16.2 | 17.0 | `offset` |
+| Gain stage phase margin | at least 60 deg | 89.1 | 94.7 | 92.0 | 84.8 | `loop` |
 | Supply power at 3.3 V, 1.2 V, 27 C | at most 0.9 mW | 0.346 | | | | `power` |
 | Gain stage phase margin, core configuration | at least 60 deg | 92.7 | 98.3 | 95.4 | 88.5 | `loop` |
 | Model step against the transistors | at most 10 % | 0.25 | 0.11 | 0.30 | 0.23 | `model` |
@@ -62,7 +61,7 @@ The last five rows of the channel table are the project's own, outside the locke
 | Standby current, asleep, 570 pA in both pixels, SAR as kit cells | at most 1 uA | 0.041 | 0.015 | 0.023 | 0.117 | `standby` |
 | Wake-up error when `cal_done` rises, 400 pA from code 0 and 800 pA from code 63 against 570 pA | at most 2.5 mV | 0.06 | 0.12 | 0.03 | 0.06 | `modes` |
 | Wake-up, clock cycles from the fall of `pd` to `cal_done` | at most 20 | 12 | 12 | 12 | 12 | `modes` |
-| Trim range, the smaller side at loaded codes 0 and 63 | at least 120 mV | 166.3 | 180.1 | 181.7 | 152.1 | `modes` |
+| Trim range, the smaller side at loaded codes 0 and 63 | at least 120 mV | 166.3 | 180.0 | 181.7 | 152.1 | `modes` |
 | Calibration after a reset in the second strobe, cycles | at most 20 | 9 | 9 | 9 | 9 | `restart` |
 
 `signoff` prints "met on the schematic" for the channel's rows because the kit's buffers in
@@ -81,14 +80,14 @@ and it is no part of a schematic run), at tt, ss_cold, ss_hot and ff_cold:
 | Figure | Schematic | Extracted |
 |---|---|---|
 | Settled step, mV (`step`) | 99.23, 89.47, 111.04, 92.04 | 99.37, 89.63, 111.12, 92.21 |
-| Bandwidth, MHz (`ac`) | 2.741, 2.564, 2.280, 3.235 | 2.583, 2.437, 2.153, 3.036 |
+| Bandwidth, MHz (`ac`) | 2.741, 2.564, 2.280, 3.235 | 2.584, 2.438, 2.154, 3.037 |
 | Output noise, mV (`noise`) | 1.102, 0.993, 1.122, 1.108 | 1.087, 0.981, 1.106, 1.093 |
-| Phase margin, deg (`loop`) | 93.5, 99.0, 96.3, 89.4 | 89.1, 94.7, 92.1, 84.8 |
+| Phase margin, deg (`loop`) | 93.5, 99.0, 96.3, 89.4 | 89.1, 94.7, 92.0, 84.8 |
 | Residual offset, worst of 20, mV (`offset`, tt and ss_cold) | 6.33, 8.07 | 5.76, 7.72 |
 | Untrimmed offset sigma, mV (`offset`, tt and ss_cold) | 16.59, 16.43 | 16.60, 16.43 |
 | Power, mW (`power`, tt) | 0.342 | 0.346 |
-| Trim range, mV (`modes`) | 172.4, 187.2, 186.2, 159.1 | 166.3, 180.1, 181.7, 152.1 |
-| Wake-up error, mV (`modes`) | 0.278, 0.316, 0.216, 0.318 | 0.062, 0.117, 0.028, 0.055 |
+| Trim range, mV (`modes`) | 172.4, 187.2, 186.2, 159.1 | 166.3, 180.0, 181.7, 152.1 |
+| Wake-up error, mV (`modes`) | 0.278, 0.316, 0.216, 0.318 | 0.061, 0.119, 0.032, 0.056 |
 | Standby, uA (`standby`) | 0.041, 0.015, 0.023, 0.117 | 0.041, 0.015, 0.023, 0.117 |
 
 The core's wiring lowers the bandwidth by 5 to 6 %, and the drawn DAC's wiring on `n` costs
@@ -99,16 +98,18 @@ sample, and the worst residual moves where a search ends on the neighbouring cod
 design notes give the runs behind each cause.
 
 After each trial edge of the search, `out` comes back within 1 mV of its level before the
-strobe 183, 231, 247 and 136 ns after the edge (tt, ss_cold, ss_hot, ff_cold), against the
-strobe 495 ns after it, with a spike of 51 to 94 mV (`channel`, same run). At the slowest
-crossing of the gain stage's settling, ss_cold at 3.6 V, it settles in 240 ns with an 84 mV
-spike (`signoff sim ... channel --corner ss_cold --at vdd=3.6` on commit eabd100, the same circuit).
+strobe 192, 232, 247 and 135 ns after the edge (tt, ss_cold, ss_hot, ff_cold), against the
+strobe 495 ns after it, with a spike of 53 to 97 mV (`channel`, same run). At the slowest
+crossing of the gain stage's settling, ss_cold at 3.6 V, it settled in 240 ns with an 84 mV
+spike (`signoff sim ... channel --corner ss_cold --at vdd=3.6` on commit eabd100, whose DAC and
+bias lack the substrate ties across their unit arrays).
 
 Every row of the specification is met at its corners. A row that misses stands in
 `signoff/pending` with its reason until it is met. The crossed corners (slow and cold at 3.6 V,
 fast and hot at 3.0 V, and the passives against the transistors) are run by `make crossings`
 and recorded in `doc/records/crossings.txt`, with the modes and the standby current at the fast
-and hot crossing. The record was made on commit fd8b5a0 with every block drawn. Every row
+and hot crossing. The record was made on commit fd8b5a0 with every block drawn, before the
+substrate ties across the DAC's and the bias's unit arrays. Every row
 of the specification passed at every crossing, and only its noise stretch row (1.2 mV, which
 gates nothing) was missed, at the fast and hot crossing with 1.213 mV. It stands in `signoff/pending` as the project's own
 row: the drawn blocks raised the bandwidth there from 2.59 to 2.64 MHz and the noise from
@@ -134,14 +135,14 @@ drawn as one macro.
 | Block | Size (um) | Area (um2) | MOS, Magic / merged | Own row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|---|---|
 | `faglo_core` | 52.3 x 457.9 | 23955 | 112 / 36 | phase margin, deg | at least 60 | 92.68 | 98.29 | 95.42 | 88.54 |
-| `faglo_dac` | 67.4 x 83.7 | 5645 | 636 / 78 | step error of 64 codes, worst of 20 samples, LSB | at most 0.5 | 0.288 | 0.294 | 0.258 | 0.310 |
+| `faglo_dac` | 67.4 x 95.8 | 6459 | 660 / 78 | step error of 64 codes, worst of 20 samples, LSB | at most 0.5 | 0.287 | 0.294 | 0.258 | 0.310 |
 | `faglo_comparator` | 83.0 x 64.8 | 5378 | 32 / 28 | decision time at 1 mV, ns | at most 400 | 194.7 | 208.3 | 252.8 | 152.7 |
-| `faglo_bias` | 71.1 x 47.4 | 3369 | 221 / 13 | OTA bias current, uA | 4.5 to 5.5 | 5.317 | 5.258 | 5.234 | 5.412 |
+| `faglo_bias` | 71.1 x 48.1 | 3418 | 221 / 13 | OTA bias current, uA | 4.5 to 5.5 | 5.317 | 5.258 | 5.234 | 5.412 |
 | `faglo_hold` | 44.6 x 19.1 | 852 | 10 / 10 | hold delay, us | 0.4 to 2.0 | 0.658 | 0.799 | 1.028 | 0.455 |
 | `faglo_level_up` | 19.6 x 14.7 | 289 | 10 / 10 | delay, ns | at most 10 | 2.48 | 3.07 | 3.70 | 1.81 |
 
 The figures are those of the clean-clone run named under Results. The drawn blocks cover
-41,800 um2 with the level shifter placed nine times, about 4.5 % above the 40,000 um2 aimed at
+42,700 um2 with the level shifter placed nine times, about 6.7 % above the 40,000 um2 aimed at
 for the whole analog top; the area is reported and gates nothing. The merged netlists list
 the schematic's devices in its order and under its names, and the schematics give every
 transistor's junctions as the kit would estimate them, so a seed draws the same mismatch on
