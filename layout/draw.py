@@ -138,9 +138,9 @@ def mos(kind, x, y, w, l, ng=1):
     return {"gate": gate, "outer": outer, "inner": inner, "activ": activ}
 
 
-def tie(kind, x, y, width):
+def tie(kind, x, y, width, length="1u"):
     """Place a tap centred on x with its Activ from y, and return its Metal1."""
-    tap = place(kind, x - width / 2, y, w=f"{width}u", l="1u")
+    tap = place(kind, x - width / 2, y, w=f"{width}u", l=length)
     return shapes(tap, "Metal1")[0]
 
 
@@ -224,14 +224,12 @@ def unit_array(x, y, bands, fingers=4, w=0.3, l=10.0, pitch=0.6):
     stripes = [x + 0.15 + index * step for index in range(fingers + 1)]
     ends = [left + 0.34, right + 0.34]
     dummy_poly = poly + ends
-    centres, gates, rails, ties = [], [], [], []
+    centres, gates, rails = [], [], []
 
-    def tie_across(bottom):
-        """Draw a substrate tie the width of the dummy ends, from bottom up."""
-        tap = place("ptap1", left, bottom, w=f"{right + side - left:.2f}u", l="0.5u")
-        ties.append(shapes(tap, "Metal1")[0])
-
-    tie_across(y - 3.2)
+    # A tie across the array lies 3.2 um below a band's first row and 3.0 um above its last
+    below, above = 3.2, 3.0
+    across = round(right + side - left, 2)
+    ties = [tie("ptap1", left + across / 2, y - below, across, "0.5u")]
     for rows in bands:
         top_row = y + (rows - 1) * pitch
         low_dummy, high_dummy = y - 1.66, top_row + 1.66
@@ -275,9 +273,9 @@ def unit_array(x, y, bands, fingers=4, w=0.3, l=10.0, pitch=0.6):
                 box("Metal1", one.left, rails[low].bottom, one.right, rails[high].top)
 
         # Tie the substrate above the band, and join both ties beside it to its rails
-        tie_across(top_row + 3.0)
-        for tie, rail in ((ties[-2], rails[low]), (ties[-1], rails[high])):
-            box("Metal1", tie.left, min(tie.bottom, rail.bottom), tie.right, max(tie.top, rail.top))
+        ties.append(tie("ptap1", left + across / 2, top_row + above, across, "0.5u"))
+        for tap, rail in ((ties[-2], rails[low]), (ties[-1], rails[high])):
+            box("Metal1", tap.left, min(tap.bottom, rail.bottom), tap.right, max(tap.top, rail.top))
 
         # Widen every stripe's Metal1 to its minimum area
         band = [y + row * pitch + w / 2 for row in range(rows)]
@@ -285,7 +283,7 @@ def unit_array(x, y, bands, fingers=4, w=0.3, l=10.0, pitch=0.6):
             for centre in band:
                 box("Metal1", stripe - 0.15, centre - 0.16, stripe + 0.15, centre + 0.16)
         centres += band
-        y = top_row + 6.2
+        y = top_row + above + below
     box("ThickGateOx", left - 0.27, ties[0].bottom - 0.47, right + side + 0.27, ties[-1].top + 0.47)
     return {"stripes": stripes, "rows": centres, "fingers": [(one, one + l) for one in poly],
             "gates": gates, "rails": rails}
